@@ -1,0 +1,49 @@
+* rotpix column bench: the 2x2 tile read through both columns
+* ---------------------------------------------------------------------------
+* column.sp  whole tile and both columns over two frames
+* ---------------------------------------------------------------------------
+* Frame 1 integrates for the shortest time (75 row times), frame 2 for
+* 10 ms. Each pixel sits at its own steady light from the operating point.
+*   00  1/4 of full scale in 10 ms
+*   10  3/4 of full scale in 10 ms
+*   01  dark, with charge put on SN between reset opening and clamp release
+*       in frame 2, which the clamp must cancel
+*   11  full scale in the shortest integration, so 33 times full scale in
+*       frame 2, where it must still read at least full scale
+* Full scale is 0.8 V at 15 uV/e-. measure/column.py judges the pixels.
+
+.include rig.sp
+.include phases.sp
+
+.param fullscale = {0.8 / 15e-6 * 1.602176634e-19}
+.param tint1 = 300u
+.param tint2 = 10m
+.param iph00 = {0.25 * fullscale / tint2}
+.param iph10 = {0.75 * fullscale / tint2}
+.param iph11 = {fullscale / tint1}
+.param qinj  = 75e-18
+.param tinj  = {3 * trow + tsettle + tint1 + tsettle / 4}
+
+XROW0 rst_n0 clamp_n0 sel0 sh_a 0    rotpix_row_phases start=0      tint1={tint1} tint2={tint2}
+XROW1 rst_n1 clamp_n1 sel1 sh_b sh_a rotpix_row_phases start={trow} tint1={tint1} tint2={tint2}
+RSH   sh_b sh 1k
+IINJ  sn01 0 PWL(0 0 {tinj} 0 {tinj+tedge} {qinj/1.5u} {tinj+1.5u} {qinj/1.5u} {tinj+1.5u+tedge} 0)
+
+.csparam iph00 = {iph00}
+.csparam iph01 = {iph01}
+.csparam iph10 = {iph10}
+.csparam iph11 = {iph11}
+.csparam tint1 = {tint1}
+.csparam tint2 = {tint2}
+.csparam qinj  = {qinj}
+.csparam tstop = {2 * (5 * trow + tsettle) + trow + tint1 + tint2}
+
+.control
+save v(out0) v(out1) v(sh)
+tran 0.5u $&tstop
+set wr_singlescale
+set wr_vecnames
+wrdata column.dat v(out0) v(out1) v(sh)
+print iph00 iph01 iph10 iph11 tint1 tint2 qinj > column.params
+.endc
+.end

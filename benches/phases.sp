@@ -1,0 +1,38 @@
+* ---------------------------------------------------------------------------
+* phases.sp  row and column phases of the readout sequence
+* ---------------------------------------------------------------------------
+* Row time 4 us. A frame of a row is reset (1 row time), settle (5 row
+* times), integrate (tint) and read (1 row time, SH high for its first 2 us).
+* The next frame's reset follows the read at once. Lines swing 0 to vdd with
+* 10 ns edges through 1 kOhm.
+
+.param trow    = 4u
+.param tedge   = 10n
+.param tsettle = 20u
+.param tsample = 2u
+
+* Two frames of one row, integrating tint1 then tint2. The row sits in reset
+* from time 0, so an operating point finds it there with its light flowing;
+* the first reset ends one row time after start. SH_HI SH_LO is the row's
+* share of the column's sample line: the rows' shares are chained in series.
+.subckt rotpix_row_phases RST_N CLAMP_N SEL SH_HI SH_LO start=0 tint1=300u tint2=10m
+.param c1 = {start + trow}
+.param i1 = {c1 + tsettle}
+.param s1 = {i1 + tint1}
+.param r2 = {s1 + trow}
+.param c2 = {r2 + trow}
+.param i2 = {c2 + tsettle}
+.param s2 = {i2 + tint2}
+.param e2 = {s2 + trow}
+
+VRST  rst_src  0 PWL(0 0 {c1} 0 {c1+tedge} {vdd} {r2} {vdd} {r2+tedge} 0 {c2} 0 {c2+tedge} {vdd})
+VCLMP clmp_src 0 PWL(0 0 {i1} 0 {i1+tedge} {vdd} {r2} {vdd} {r2+tedge} 0 {i2} 0 {i2+tedge} {vdd})
+VSEL  sel_src  0 PWL(0 0 {s1} 0 {s1+tedge} {vdd} {r2} {vdd} {r2+tedge} 0
++                    {s2} 0 {s2+tedge} {vdd} {e2} {vdd} {e2+tedge} 0)
+VSH   SH_HI SH_LO PWL(0 0 {s1} 0 {s1+tedge} {vdd} {s1+tsample} {vdd} {s1+tsample+tedge} 0
++                    {s2} 0 {s2+tedge} {vdd} {s2+tsample} {vdd} {s2+tsample+tedge} 0)
+
+RRST  rst_src  RST_N   1k
+RCLMP clmp_src CLAMP_N 1k
+RSEL  sel_src  SEL     1k
+.ends rotpix_row_phases

@@ -1,0 +1,30 @@
+* rotpix power bench: pixel supply current during integration
+* ---------------------------------------------------------------------------
+* power.sp  static power of one pixel during integration
+* ---------------------------------------------------------------------------
+* Both rows run the normal sequence. The tile's own supply and the reset
+* level are averaged over 250 us of frame 1 integration, and their power is
+* shared by the four pixels.
+
+.include rig.sp
+.include phases.sp
+
+.param tint1 = 300u
+
+XROW0 rst_n0 clamp_n0 sel0 sh_a 0    rotpix_row_phases start=0      tint1={tint1} tint2={tint1}
+XROW1 rst_n1 clamp_n1 sel1 sh_b sh_a rotpix_row_phases start={trow} tint1={tint1} tint2={tint1}
+RSH   sh_b sh 1k
+
+.csparam supply = {vdd}
+.csparam tfrom  = {2 * trow + tsettle + 20u}
+.csparam tto    = {tfrom + 250u}
+
+.control
+save i(VPIX) i(VRST)
+tran 0.2u $&tto
+meas tran ipix avg i(VPIX) from=$&tfrom to=$&tto
+meas tran irst avg i(VRST) from=$&tfrom to=$&tto
+let pixel_nw = -(ipix * supply + irst * (supply - 0.15)) / 4 * 1e9
+print pixel_nw
+.endc
+.end

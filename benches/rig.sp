@@ -1,0 +1,43 @@
+* ---------------------------------------------------------------------------
+* rig.sp  tile, columns and photodiodes on bench supplies
+* ---------------------------------------------------------------------------
+* The tile has a supply of its own (vddpix) so that its current can be
+* measured. The clamp level is tied to it. The row lines and the sample line
+* sh come from the deck.
+
+.include ../cells/rotpix_pixel.sp
+.include ../cells/rotpix_tile.sp
+.include ../cells/rotpix_column.sp
+.include photodiode.sp
+
+.param vbar  = 1.4
+.param iref  = 2u
+.param dark  = 1
+.param iph00 = 0
+.param iph01 = 0
+.param iph10 = 0
+.param iph11 = 0
+
+* supplies and levels
+VDD   vdd    0 {vdd}
+VPIX  vddpix 0 {vdd}
+VRST  vrst   0 {vdd - 0.15}
+VBAR  vbar   0 {vbar}
+IREF0 vdd iref0 DC {iref}
+IREF1 vdd iref1 DC {iref}
+
+XTILE vddpix 0 vrst vddpix vbar rst_n0 clamp_n0 sel0 rst_n1 clamp_n1 sel1
++     vbn0 col0 vbn1 col1 pd00 pd01 pd10 pd11 sn00 sn01 sn10 sn11 rotpix_tile
+
+* column readout with the column wire and a probe on each output
+XCOL0  vdd 0 iref0 col0 vbn0 sh out0 rotpix_column
+XCOL1  vdd 0 iref1 col1 vbn1 sh out1 rotpix_column
+CWIRE0 col0 0 0.5p
+CWIRE1 col1 0 0.5p
+CPRB0  out0 0 10f
+CPRB1  out1 0 10f
+
+XPD00 pd00 0 rotpix_photodiode iph={iph00} dark={dark}
+XPD01 pd01 0 rotpix_photodiode iph={iph01} dark={dark}
+XPD10 pd10 0 rotpix_photodiode iph={iph10} dark={dark}
+XPD11 pd11 0 rotpix_photodiode iph={iph11} dark={dark}
