@@ -24,7 +24,7 @@
 .param qinj  = 75e-18
 .param tinj  = {3 * trow + tsettle + tint1 + tsettle / 4}
 
-XROW0 rst_n0 clamp_n0 sel0 sh_a 0    rotpix_row_phases start=0      tint1={tint1} tint2={tint2}
+XROW0 rst_n0 clamp_n0 sel0 sh_a 0    rotpix_row_phases start=0      tint1={tint1} tint2={tint2} track=1
 XROW1 rst_n1 clamp_n1 sel1 sh_b sh_a rotpix_row_phases start={trow} tint1={tint1} tint2={tint2}
 RSH   sh_b sh 1k
 IINJ  sn01 0 PWL(0 0 {tinj} 0 {tinj+tedge} {qinj/1.5u} {tinj+1.5u} {qinj/1.5u} {tinj+1.5u+tedge} 0)

@@ -10,7 +10,7 @@
 
 .param tint1 = 300u
 
-XROW0 rst_n0 clamp_n0 sel0 sh_a 0 rotpix_row_phases start=0 tint1={tint1} tint2={tint1}
+XROW0 rst_n0 clamp_n0 sel0 sh_a 0 rotpix_row_phases start=0 tint1={tint1} tint2={tint1} track=1
 RSH   sh_a sh 1k
 VIDLE idle_src 0 0
 RRST1  idle_src rst_n1   1k

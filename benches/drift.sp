@@ -19,7 +19,7 @@ VRST0  rst_src0  0 PWL(0 0 {trow} 0 {trow+tedge} {vdd})
 VCLMP0 clmp_src0 0 PWL(0 0 {trel} 0 {trel+tedge} {vdd})
 VSEL0  sel_src0  0 PWL(0 0 {trel+10u} 0 {trel+10u+tedge} {vdd} {trel+10u+trow} {vdd} {trel+10u+trow+tedge} 0
 +                      {tlate} 0 {tlate+tedge} {vdd} {tlate+trow} {vdd} {tlate+trow+tedge} 0)
-VSH    sh_src    0 PWL(0 0 {trel+10u} 0 {trel+10u+tedge} {vdd} {trel+12u} {vdd} {trel+12u+tedge} 0
+VSH    sh_src    0 PWL(0 {vdd} {trow} {vdd} {trow+tedge} 0 {trel+10u} 0 {trel+10u+tedge} {vdd} {trel+12u} {vdd} {trel+12u+tedge} 0
 +                      {tlate} 0 {tlate+tedge} {vdd} {tlate+2u} {vdd} {tlate+2u+tedge} 0)
 VIDLE  idle_src  0 0
 RRST0  rst_src0  rst_n0   1k

@@ -14,7 +14,7 @@
 .param tint2 = 1.3m
 .param iph00 = {10000 * 1.602176634e-19 / (tint2 - tint1)}
 
-XROW0 rst_n0 clamp_n0 sel0 sh_a 0    rotpix_row_phases start=0      tint1={tint1} tint2={tint2}
+XROW0 rst_n0 clamp_n0 sel0 sh_a 0    rotpix_row_phases start=0      tint1={tint1} tint2={tint2} track=1
 XROW1 rst_n1 clamp_n1 sel1 sh_b sh_a rotpix_row_phases start={trow} tint1={tint1} tint2={tint2}
 RSH   sh_b sh 1k
 

@@ -15,7 +15,10 @@
 * from time 0, so an operating point finds it there with its light flowing;
 * the first reset ends one row time after start. SH_HI SH_LO is the row's
 * share of the column's sample line: the rows' shares are chained in series.
-.subckt rotpix_row_phases RST_N CLAMP_N SEL SH_HI SH_LO start=0 tint1=300u tint2=10m
+* With track=1 the sample line is high until the first reset ends. A held
+* S/H output has no DC path, and the operating point does not converge
+* without one.
+.subckt rotpix_row_phases RST_N CLAMP_N SEL SH_HI SH_LO start=0 tint1=300u tint2=10m track=0
 .param c1 = {start + trow}
 .param i1 = {c1 + tsettle}
 .param s1 = {i1 + tint1}
@@ -29,7 +32,7 @@ VRST  rst_src  0 PWL(0 0 {c1} 0 {c1+tedge} {vdd} {r2} {vdd} {r2+tedge} 0 {c2} 0 
 VCLMP clmp_src 0 PWL(0 0 {i1} 0 {i1+tedge} {vdd} {r2} {vdd} {r2+tedge} 0 {i2} 0 {i2+tedge} {vdd})
 VSEL  sel_src  0 PWL(0 0 {s1} 0 {s1+tedge} {vdd} {r2} {vdd} {r2+tedge} 0
 +                    {s2} 0 {s2+tedge} {vdd} {e2} {vdd} {e2+tedge} 0)
-VSH   SH_HI SH_LO PWL(0 0 {s1} 0 {s1+tedge} {vdd} {s1+tsample} {vdd} {s1+tsample+tedge} 0
+VSH   SH_HI SH_LO PWL(0 {track*vdd} {c1} {track*vdd} {c1+tedge} 0 {s1} 0 {s1+tedge} {vdd} {s1+tsample} {vdd} {s1+tsample+tedge} 0
 +                    {s2} 0 {s2+tedge} {vdd} {s2+tsample} {vdd} {s2+tsample+tedge} 0)
 
 RRST  rst_src  RST_N   1k

@@ -35,7 +35,7 @@ VSEL0 sel_src0 0 PWL(0 0 {t2} 0 {t2+tedge} {vdd} {t3} {vdd} {t3+tedge} 0
 VSEL1 sel_src1 0 PWL(0 0 {t1} 0 {t1+tedge} {vdd} {t2} {vdd} {t2+tedge} 0
 +                    {t3} 0 {t3+tedge} {vdd} {t4} {vdd} {t4+tedge} 0
 +                    {t5} 0 {t5+tedge} {vdd} {t6} {vdd} {t6+tedge} 0)
-VSH   sh_src   0 PWL(0 0 {t1} 0 {t1+tedge} {vdd} {t1+2u} {vdd} {t1+2u+tedge} 0
+VSH   sh_src   0 PWL(0 {vdd} {trow} {vdd} {trow+tedge} 0 {t1} 0 {t1+tedge} {vdd} {t1+2u} {vdd} {t1+2u+tedge} 0
 +                    {t2} 0 {t2+tedge} {vdd} {t2+2u} {vdd} {t2+2u+tedge} 0
 +                    {t3} 0 {t3+tedge} {vdd} {t3+2u} {vdd} {t3+2u+tedge} 0
 +                    {t4} 0 {t4+tedge} {vdd} {t4+20u} {vdd} {t4+20u+tedge} 0

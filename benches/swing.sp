@@ -16,7 +16,7 @@
 VRST0  rst_src0  0 PWL(0 0 {trow} 0 {trow+tedge} {vdd})
 VCLMP0 clmp_src0 0 PWL(0 0 {6*trow} 0 {6*trow+tedge} {vdd})
 VSEL0  sel_src0  0 PWL(0 0 {5*trow} 0 {5*trow+tedge} {vdd})
-VSH    sh_src    0 PWL(0 0 {5*trow} 0 {5*trow+tedge} {vdd})
+VSH    sh_src    0 {vdd}
 VIDLE  idle_src  0 0
 RRST0  rst_src0  rst_n0   1k
 RCLMP0 clmp_src0 clamp_n0 1k

@@ -51,6 +51,12 @@ def falling_edges(time, line, level):
     return [float(np.interp(level / 2, [line[i + 1], line[i]], [time[i + 1], time[i]])) for i in where]
 
 
+def sample_falls(time, sample_line, level, startup=10e-6):
+    """Falls of the sample line that end a sample. The benches hold the line
+    high from time 0 until the first reset ends, and that fall is no sample."""
+    return [edge for edge in falling_edges(time, sample_line, level) if edge > startup]
+
+
 def rising_edges(time, line, level):
     high = np.asarray(line) > level / 2
     where = np.nonzero(~high[:-1] & high[1:])[0]

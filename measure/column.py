@@ -24,7 +24,7 @@ def main():
     vdd = bench.supply()
     time = data["time"]
 
-    falls = bench.falling_edges(time, data["v(sh)"], vdd)
+    falls = bench.sample_falls(time, data["v(sh)"], vdd)
     if len(falls) != 4:
         raise wrdata.WaveformError(f"expected 4 samples on the sample line, found {len(falls)}")
     held = {}

@@ -15,7 +15,7 @@ def main():
     data = wrdata.read(folder / "gain.dat", ["time", "v(out0)", "v(sn00)", "v(sh)"])
     time = data["time"]
 
-    falls = bench.falling_edges(time, data["v(sh)"], bench.supply())
+    falls = bench.sample_falls(time, data["v(sh)"], bench.supply())
     if len(falls) != 4:
         raise wrdata.WaveformError(f"expected 4 samples on the sample line, found {len(falls)}")
     short, long = falls[0], falls[2]

@@ -14,7 +14,7 @@ N3 = "v(xtile.xp10.n3)"
 def held_values(path):
     data = wrdata.read(path, ["time", "v(out0)", "v(sh)", N3])
     time, level = data["time"], bench.supply()
-    falls = bench.falling_edges(time, data["v(sh)"], level)
+    falls = bench.sample_falls(time, data["v(sh)"], level)
     rises = bench.rising_edges(time, data["v(sh)"], level)
     if len(falls) != 5 or len(rises) != 5:
         raise wrdata.WaveformError(f"{path}: expected 5 samples on the sample line, found {len(falls)}")

@@ -1,0 +1,16 @@
+* ---------------------------------------------------------------------------
+* rotpix_colbias.sp  column load and pixel buffer bias from IREF
+* ---------------------------------------------------------------------------
+* IREF (2 uA) enters the diode XMREF. XMLOAD copies it twice onto the
+* column. XMDIVIDE takes a twentieth through the PMOS diode XMPDIODE, whose
+* tenth from XMPOUT sets VBN on a copy of the pixel's load transistor.
+
+.subckt rotpix_colbias VDD VSS IREF COL VBN
+XMREF    IREF  IREF  VSS VSS sg13_hv_nmos w=4u   l=2u  $ 2 uA, long for matching to the column load
+XMLOAD   COL   IREF  VSS VSS sg13_hv_nmos w=8u   l=2u  $ 4 uA, saturated down to a 0.5 V column
+XMDIVIDE PGATE IREF  VSS VSS sg13_hv_nmos w=0.4u l=4u  $ 100 nA, W/L a twentieth of the reference
+XMPDIODE PGATE PGATE VDD VDD sg13_hv_pmos w=2u   l=2u  $ 100 nA diode
+XMPOUT   VBN   PGATE VDD VDD sg13_hv_pmos w=0.4u l=4u  $ 10 nA, W/L a tenth of the diode
+XMBIAS   VBN   VBN   VSS VSS sg13_hv_nmos w=0.5u l=4u  $ copy of the pixel load, 10 nA per pixel
+XCVBN    VBN   VSS cap_cmim w=20u l=20u                $ 600 fF holds VBN against row switching
+.ends rotpix_colbias
