@@ -7,7 +7,8 @@
 *   00  1/4 of full scale in 10 ms
 *   10  3/4 of full scale in 10 ms
 *   01  dark, with charge put on SN between reset opening and clamp release
-*       in frame 2, which the clamp must cancel
+*       in frame 2, which the clamp must cancel. A second run without that
+*       charge gives the reference.
 *   11  full scale in the shortest integration, so 33 times full scale in
 *       frame 2, where it must still read at least full scale
 * Full scale is 0.8 V at 15 uV/e-. measure/column.py judges the pixels.
@@ -45,5 +46,11 @@ set wr_singlescale
 set wr_vecnames
 wrdata column.dat v(out0) v(out1) v(sh)
 print iph00 iph01 iph10 iph11 tint1 tint2 qinj > column.params
+
+alterparam qinj = 0
+reset
+save v(out0) v(out1) v(sh)
+tran 0.5u $&tstop
+wrdata column_reference.dat v(out0) v(out1) v(sh)
 .endc
 .end

@@ -18,7 +18,7 @@
 .param rst_v0   = 0
 .param clamp_v0 = 0
 .param sel_v0   = 0
-.param sh_v0    = 0
+.param sh_v0    = {vdd}
 .param ibal     = 0
 
 VRSTN0 rst_n0   0 PULSE({rst_v0} {vdd} 5u 10n 10n 1 2)
@@ -31,6 +31,26 @@ RCLMP1 idle clamp_n1 1k
 RSEL1  idle sel1     1k
 IBAL   sn00 0 DC {ibal} AC 1
 
+* N3 floats in the read state and the operating point does not converge.
+* 1 TOhm to its level at release holds it for the .noise run. Its own noise
+* is a bench artefact and is left out of the sum.
+.param n3_v0 = {vdd}
+VHOLD  n3_hold 0 {n3_v0}
+RHOLD  xtile.xp00.n3 n3_hold 1T
+
+* The same for SN, whose level IBAL sets. 100 TOhm keeps the time constant
+* on C1 near a second, far beyond the integration.
+.param sn_v0 = {vdd - 0.15}
+VHOLDS sn_hold 0 {sn_v0}
+RHOLDC sn00 sn_hold 100T
+
+* pixel 01 shares row 0 and floats too, on the other column
+RHOLDS xtile.xp01.sn vrst   1G
+RHOLDN xtile.xp01.n3 vddpix 1G
+
+* Newton does not find the read state from its default start
+.nodeset v(sn00)={sn_v0} v(xtile.xp00.n3)={n3_v0} v(xtile.xp01.sn)={vdd-0.15} v(xtile.xp01.n3)={vdd}
+
 .csparam supply = {vdd}
 
 .control
@@ -39,15 +59,18 @@ save v(sn00)
 tran 10n 25u
 meas tran sn_release find v(sn00) at=25u
 print sn_release > noise.params
+set sn_hold = $&sn_release
 
 * bench current that holds SN there with the switch open
 alterparam rst_v0 = $&supply
 reset
 save v(sn00)
 dc IBAL -200f 200f 0.05f
-meas dc ibal_hold find i-sweep when v(sn00)=$&sn_release
+meas dc ibal_hold find i-sweep when v(sn00)=$sn_hold
 print ibal_hold >> noise.params
-alterparam ibal = $&ibal_hold
+set ibal_value = $&ibal_hold
+alterparam ibal = $ibal_value
+alterparam sn_v0 = $sn_hold
 reset
 
 * release state
@@ -55,6 +78,7 @@ save all
 op
 let sn_op = v(sn00)
 print sn_op >> noise.params
+set n3_release = $&v(xtile.xp00.n3)
 noise v(xtile.xp00.n3, xtile.xp00.n2) IBAL dec 20 1m 10g 1
 setplot noise1
 set wr_singlescale
@@ -64,7 +88,7 @@ wrdata release.dat all
 * read state
 alterparam clamp_v0 = $&supply
 alterparam sel_v0 = $&supply
-alterparam sh_v0 = $&supply
+alterparam n3_v0 = $n3_release
 reset
 save all
 noise v(out0) IBAL dec 20 1m 10g 1

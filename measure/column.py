@@ -3,7 +3,8 @@
 # ---------------------------------------------------------------------------
 """Each pixel is read at the end of both frames, 1 us after its sample
 falls. A lit pixel's signal is the drop of its output from frame 1 to
-frame 2 over the charge of the extra integration."""
+frame 2 over the charge of the extra integration. The dark pixel is also
+compared with a second run that puts no charge on its SN."""
 
 import sys
 
@@ -12,32 +13,38 @@ import numpy as np
 from measure import bench, waveform, wrdata
 
 CG_RANGE = (12.0, 18.0)        # uV/e-
-DARK_MOVE = 2e-3               # V beyond what the dark charge explains
+CANCEL_RESIDUAL = 2e-3         # V left of the injected charge, against about 7 mV uncancelled
+DARK_MOVE = 5e-3               # V beyond the photodiode's dark signal, the dark-drift limit
 FULL_SCALE = 0.8               # V
 HOLD_DELAY = 1e-6
+
+
+def held_values(path):
+    """{(row, column, frame): output 1 us after that row's sample}"""
+    data = wrdata.read(path, ["time", "v(out0)", "v(out1)", "v(sh)"])
+    time = data["time"]
+    falls = bench.sample_falls(time, data["v(sh)"], bench.supply())
+    if len(falls) != 4:
+        raise wrdata.WaveformError(f"{path}: expected 4 samples on the sample line, found {len(falls)}")
+    held = {}
+    for edge, (row, frame) in zip(falls, [(0, 1), (1, 1), (0, 2), (1, 2)]):
+        for column in (0, 1):
+            held[(row, column, frame)] = waveform.value_at(time, data[f"v(out{column})"], edge + HOLD_DELAY)
+    return held
 
 
 def main():
     folder = bench.run_folder()
     given = bench.parameters(folder / "column.params")
-    data = wrdata.read(folder / "column.dat", ["time", "v(out0)", "v(out1)", "v(sh)"])
-    vdd = bench.supply()
-    time = data["time"]
-
-    falls = bench.sample_falls(time, data["v(sh)"], vdd)
-    if len(falls) != 4:
-        raise wrdata.WaveformError(f"expected 4 samples on the sample line, found {len(falls)}")
-    held = {}
-    for edge, (row, frame) in zip(falls, [(0, 1), (1, 1), (0, 2), (1, 2)]):
-        for column in (0, 1):
-            held[(row, column, frame)] = waveform.value_at(time, data[f"v(out{column})"], edge + HOLD_DELAY)
+    held = held_values(folder / "column.dat")
+    reference = held_values(folder / "column_reference.dat")
 
     extra = given["tint2"] - given["tint1"]
     dark = bench.dark_current(bench.temperature())
     figures, failures = {}, 0
 
-    def drop(row, column):
-        return held[(row, column, 1)] - held[(row, column, 2)]
+    def drop(row, column, run=held):
+        return run[(row, column, 1)] - run[(row, column, 2)]
 
     # lit pixels: conversion gain from the extra charge of frame 2
     gains = []
@@ -48,12 +55,16 @@ def main():
         figures[f"cg{row}{column}_uv_per_e"] = gain
         failures += not CG_RANGE[0] <= gain <= CG_RANGE[1]
 
-    # dark pixel with charge put on SN before release in frame 2
-    expected = np.mean(gains) * 1e-6 * dark * extra / bench.Q
-    residual = drop(0, 1) - expected
-    figures["dark01_residual_mv"] = residual * 1e3
+    # dark pixel: charge put on SN before release in frame 2 must cancel
+    residual = drop(0, 1) - drop(0, 1, reference)
+    figures["cancel01_residual_mv"] = residual * 1e3
     figures["injected_step_mv"] = given["qinj"] / bench.Q * np.mean(gains) * 1e-3
-    failures += abs(residual) > DARK_MOVE
+    failures += abs(residual) > CANCEL_RESIDUAL
+
+    # and it stays dark
+    move = drop(0, 1, reference) - np.mean(gains) * 1e-6 * dark * extra / bench.Q
+    figures["dark01_move_mv"] = move * 1e3
+    failures += abs(move) > DARK_MOVE
 
     # bright pixel: full scale in the shortest integration, against the dark pixel of its column
     short_signal = held[(0, 1, 1)] - held[(1, 1, 1)]

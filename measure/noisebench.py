@@ -27,8 +27,19 @@ SUFFIX = re.compile(r"_(flicker|ibd|ibs|idid|ididedge|igd|igig|igs|rbulk|rdrain|
 FLICKER = re.compile(r"_(flicker|1overf)(#\d+)?$")
 
 
+# bench source resistors of the idle row's lines
+LINES = {"rrst1", "rclmp1", "rsel1"}
+
+# the resistor that holds the floating N3 for the operating point
+HOLD = {"rhold", "rholdc", "rholds", "rholdn"}
+
+
 def block_of(generator):
-    """front, buffer, cancel, out, load, vbn or sample, from the generator's path."""
+    """front, buffer, cancel, out, load, vbn, sample or lines, from the generator's path."""
+    if generator in LINES:
+        return "lines"
+    if generator in HOLD:
+        return "hold"
     path = generator.split(".")
     for name, block in (("xfront", "front"), ("xbuffer", "buffer"), ("xcancel", "cancel"), ("xout", "out"), ("xsh", "sample")):
         if name in path:
@@ -85,9 +96,11 @@ def main():
             "follower_e": electrons(f_read, spectrum(read, {"out", "load"}), start=FROM),
             "sample_e": electrons(f_read, spectrum(read, {"sample"}), start=FROM),
             "leakage_e": electrons(f_read, spectrum(read, {"front"}), **weighted),
+            "lines_e": electrons(f_read, spectrum(read, {"lines"}), start=FROM),
         }
 
     figures = parts(None)
+    hold = electrons(f_read, spectrum(read, {"hold"}))
     figures["total_e"] = math.sqrt(sum(value ** 2 for value in figures.values()))
     figures["total_from_1hz_e"] = math.sqrt(sum(value ** 2 for value in parts(FROM).values()))
     figures |= {
@@ -95,6 +108,7 @@ def main():
         "sn_release_v": given["sn_release"],
         "sn_op_v": given["sn_op"],
         "ibal_fa": given["ibal_hold"] * 1e15,
+        "hold_resistor_e": hold,
     }
     bench.report(figures)
     return 0
