@@ -50,6 +50,7 @@ meas tran sn_v    find v(sn00) at=$&tsn
 let dark_mv = abs(late_v - early_v) * 1000
 print dark_mv
 alter VSNR dc = $&sn_v
+save i(VAMM)
 op
 let reset_off_fa = i(VAMM) * 1e15
 print reset_off_fa

@@ -17,7 +17,7 @@ RSH   sh_b sh 1k
 
 .csparam supply = {vdd}
 .csparam tfrom  = {2 * trow + tsettle + 20u}
-.csparam tto    = {tfrom + 250u}
+.csparam tto    = {2 * trow + tsettle + 270u}
 
 .control
 save i(VPIX) i(VRST)

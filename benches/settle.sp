@@ -28,7 +28,7 @@
 .param t5 = {t4 + 22u}
 .param t6 = {t5 + 22u}
 
-VRST  rst_src  0 PWL(0 0 {trow} 0 {trow+tedge} {vdd})
+VRSTL rst_src  0 PWL(0 0 {trow} 0 {trow+tedge} {vdd})
 VCLMP clmp_src 0 PWL(0 0 {6*trow} 0 {6*trow+tedge} {vdd})
 VSEL0 sel_src0 0 PWL(0 0 {t2} 0 {t2+tedge} {vdd} {t3} {vdd} {t3+tedge} 0
 +                    {t4} 0 {t4+tedge} {vdd} {t5} {vdd} {t5+tedge} 0)
