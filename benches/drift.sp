@@ -34,7 +34,7 @@ RSEL1  idle_src  sel1     1k
 XFRONTR vddpix 0 vrst_meas vbar vddpix pd_r sn_r rotpix_front
 XPDR    pd_r 0 rotpix_photodiode iph=0 dark=0
 VAMM    vrst_meas vrst 0
-VSNR    sn_r 0 {vdd - 0.15}
+VSNR    sn_r 0 {vrst}
 
 .csparam tearly = {trel + 13u}
 .csparam tlast  = {tlate + 3u}

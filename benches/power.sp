@@ -16,6 +16,7 @@ XROW1 rst_n1 clamp_n1 sel1 sh_b sh_a rotpix_row_phases start={trow} tint1={tint1
 RSH   sh_b sh 1k
 
 .csparam supply = {vdd}
+.csparam reset_level = {vrst}
 .csparam tfrom  = {2 * trow + tsettle + 20u}
 .csparam tto    = {2 * trow + tsettle + 270u}
 
@@ -24,7 +25,7 @@ save i(VPIX) i(VRST)
 tran 0.2u $&tto
 meas tran ipix avg i(VPIX) from=$&tfrom to=$&tto
 meas tran irst avg i(VRST) from=$&tfrom to=$&tto
-let pixel_nw = -(ipix * supply + irst * (supply - 0.15)) / 4 * 1e9
+let pixel_nw = -(ipix * supply + irst * reset_level) / 4 * 1e9
 print pixel_nw
 .endc
 .end

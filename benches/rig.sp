@@ -10,6 +10,9 @@
 .include ../cells/rotpix_column.sp
 .include photodiode.sp
 
+* Reset level 300 mV below VDD: the off reset switch keeps its gate margin
+* once the turn-off kick has lifted SN.
+.param vrst  = {vdd - 0.3}
 .param vbar  = 1.4
 .param iref  = 2u
 .param dark  = 1
@@ -21,7 +24,7 @@
 * supplies and levels
 VDD   vdd    0 {vdd}
 VPIX  vddpix 0 {vdd}
-VRST  vrst   0 {vdd - 0.15}
+VRST  vrst   0 {vrst}
 VBAR  vbar   0 {vbar}
 IREF0 vdd iref0 DC {iref}
 IREF1 vdd iref1 DC {iref}

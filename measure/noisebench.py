@@ -31,7 +31,7 @@ FLICKER = re.compile(r"_(flicker|1overf)(#\d+)?$")
 LINES = {"rrst1", "rclmp1", "rsel1"}
 
 # the resistor that holds the floating N3 for the operating point
-HOLD = {"rhold", "rholdc", "rholds", "rholdn"}
+HOLD = {"rhold", "rholds", "rholdn", "rpin"}
 
 
 def block_of(generator):
@@ -69,10 +69,12 @@ def main():
     folder = bench.run_folder()
     given = bench.parameters(folder / "noise.params")
     f_release, release = generators(folder / "release.dat")
+    f_front, front = generators(folder / "front.dat")
     f_read, read = generators(folder / "read.dat")
 
-    gain_out = given["z_out"] * 2 * math.pi * PROBE * bench.Q          # V/e- at OUT
-    n3_to_out = given["z_out"] / given["z_n3"]
+    chain = given["chain_ac"]                                     # OUT per SN
+    gain_out = chain * bench.Q / given["c1_ac"]                   # V/e- at OUT
+    n3_to_out = chain / 1.0
 
     def spectrum(run, blocks, kind="all"):
         total = 0
@@ -85,6 +87,12 @@ def main():
         keep = f >= (start or f[0])
         return math.sqrt(noise.integrate(f[keep], psd[keep], interval)) / gain_out
 
+    def charge_electrons(f, current_psd, start=None):
+        """Charge that a current noise puts on the floating SN over the integration."""
+        keep = f >= (start or f[0])
+        psd = current_psd[keep] / (2 * math.pi * f[keep]) ** 2
+        return math.sqrt(noise.integrate(f[keep], psd, INTEGRATION)) / bench.Q
+
     def parts(start):
         weighted = dict(interval=INTEGRATION, start=start)
         return {
@@ -95,7 +103,7 @@ def main():
             "buffer_flicker_e": electrons(f_read, spectrum(read, {"buffer", "vbn"}, "flicker"), **weighted),
             "follower_e": electrons(f_read, spectrum(read, {"out", "load"}), start=FROM),
             "sample_e": electrons(f_read, spectrum(read, {"sample"}), start=FROM),
-            "leakage_e": electrons(f_read, spectrum(read, {"front"}), **weighted),
+            "leakage_e": charge_electrons(f_front, spectrum(front, {"front"}), start=start),
             "lines_e": electrons(f_read, spectrum(read, {"lines"}), start=FROM),
         }
 
@@ -105,9 +113,10 @@ def main():
     figures["total_from_1hz_e"] = math.sqrt(sum(value ** 2 for value in parts(FROM).values()))
     figures |= {
         "cg_uv_per_e": gain_out * 1e6,
+        "c1_ff": given["c1_ac"] * 1e15,
+        "chain": chain,
         "sn_release_v": given["sn_release"],
-        "sn_op_v": given["sn_op"],
-        "ibal_fa": given["ibal_hold"] * 1e15,
+        "pin_fa": given["pin_fa"],
         "hold_resistor_e": hold,
     }
     bench.report(figures)

@@ -41,15 +41,17 @@ C2_SIDE = 16e-6
 CB_SIDE = 16e-6
 C_SH = 2e-12
 COLUMN_LOAD = 2.5e-12              # sample-and-hold plus 0.5 pF of wire
-LEAKAGE_C1 = 0.2e-15               # A, all leakage on C1 at ff_3v6_70c
 FOLLOWER_NOISE_N3 = 66e-6          # V rms at N3, output follower thermal and 1/f
 BUFFER_FLICKER_N2 = 40e-6          # V rms at N2, differenced over 10 ms
 SELECT_KICK_N3 = 4e-3              # V, N3 step when N7 is selected
 
+# Leakage on C1 with SN at the reset level plus the turn-off kick, from the
+# kit's junction and channel models (bench blk_front). "shot" adds both
+# directions, which both make noise; "net" is what moves SN.
 CORNERS = {
-    "tt":         {"vdd": 3.3, "temp": 27.0, "cap": "typ", "leak_scale": 0.05},
-    "ss_3v0_0c":  {"vdd": 3.0, "temp": 0.0,  "cap": "wcs", "leak_scale": 0.005},
-    "ff_3v6_70c": {"vdd": 3.6, "temp": 70.0, "cap": "bcs", "leak_scale": 1.0},
+    "tt":         {"vdd": 3.3, "temp": 27.0, "cap": "typ", "shot": 2.3e-15, "net": 2.3e-15},
+    "ss_3v0_0c":  {"vdd": 3.0, "temp": 0.0,  "cap": "wcs", "shot": 1.0e-15, "net": 1.0e-15},
+    "ff_3v6_70c": {"vdd": 3.6, "temp": 70.0, "cap": "bcs", "shot": 17e-15,  "net": 1.9e-15},
 }
 
 
@@ -101,21 +103,21 @@ def noise_parts(corner):
     gain_n3 = Q / c1 * BUFFER_GAIN * c2 / (c2 + N3_PARASITIC)
     gain_n2 = Q / c1 * BUFFER_GAIN
     gain_out = gain_n3 * OUT_GAIN * SH_GAIN
-    leakage = LEAKAGE_C1 * corner["leak_scale"]
     return {
         "kT/C2 sample": math.sqrt(kt / c2) / gain_n3,
-        "buffer thermal": math.sqrt(kt / cmim(CB_SIDE, cap)) / gain_n2,
+        # sampled at release and again at the read, so counted twice
+        "buffer thermal": math.sqrt(2 * kt / cmim(CB_SIDE, cap)) / gain_n2,
         "buffer 1/f": BUFFER_FLICKER_N2 / gain_n2,
         "output follower": FOLLOWER_NOISE_N3 / gain_n3,
         "column sample": math.sqrt(kt / (C_SH * CMIM_CORNER[cap])) / gain_out,
-        "front-end leakage": math.sqrt(leakage * INTEGRATION / Q),
+        "front-end leakage": math.sqrt(corner["shot"] * INTEGRATION / Q),
     }, gain_out
 
 
 def dynamic_range(corner):
     parts, gain_out = noise_parts(corner)
     read = math.sqrt(sum(value ** 2 for value in parts.values()))
-    dark = (dark_current(corner["temp"]) + LEAKAGE_C1 * corner["leak_scale"]) * INTEGRATION / Q
+    dark = (dark_current(corner["temp"]) + corner["shot"]) * INTEGRATION / Q
     return 20 * math.log10(LINEAR_SWING / gain_out / math.sqrt(read ** 2 + dark))
 
 
@@ -132,7 +134,8 @@ def main():
     print(f"  {'buffer current':<28}{current * 1e9:8.1f} nA  (select tail needs {least * 1e9:.1f} nA)")
     print(f"  {'pixel power at 3.3 V':<28}{current * 3.3 * 1e9:8.1f} nW  (limit {POWER_LIMIT * 1e9:.0f})")
     print(f"  {'column current':<28}{column_current() * 1e6:8.1f} uA")
-    print(f"  {'drift from C1 leakage':<28}{LEAKAGE_C1 * INTEGRATION / c1 * chain_gain(c2) * 1e3:8.2f} mV  (limit {DRIFT_LIMIT * 1e3:.0f})")
+    drift = CORNERS["ff_3v6_70c"]["net"] * INTEGRATION / c1 * chain_gain(c2)
+    print(f"  {'drift at ff_3v6_70c':<28}{drift * 1e3:8.2f} mV  (limit {DRIFT_LIMIT * 1e3:.0f})")
     print()
 
     names = list(noise_parts(CORNERS["tt"])[0])

@@ -10,7 +10,7 @@ rotpix_buffer block testbench
 * ---------------------------------------------------------------------------
 * Levels and timing
 * ---------------------------------------------------------------------------
-.param vrst     = {vdd - 0.15}
+.param vrst     = {vdd - 0.3}
 .param vclamp   = {vdd - 0.15}
 .param snbottom = 1.6
 .param iref     = 2u

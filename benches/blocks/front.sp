@@ -10,7 +10,7 @@ rotpix_front block testbench
 * ---------------------------------------------------------------------------
 * Levels and timing
 * ---------------------------------------------------------------------------
-.param vrst     = {vdd - 0.15}
+.param vrst     = {vdd - 0.3}
 .param vbar     = 1.4
 .param iref     = 2u
 .param vcolumn  = 1.5

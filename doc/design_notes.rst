@@ -1,0 +1,96 @@
+============================
+rotpix design notes
+============================
+
+Each entry records a design failure met while building the pixel and its
+column, with its cause and the fix. Figures name the run that made them.
+
+1. Operating point of the whole rig
+===================================
+
+The DC operating point of the tile with both columns did not converge, and
+ngspice fell back to its transient operating point. That point left VBN at
+0.28 V and the photodiodes 80 mV below their equilibrium, so the gain bench
+read 89 uV/e- while N1 recharged PD at several times the photocurrent.
+
+Cause: the held sample-and-hold output has no DC path. A single pixel and
+the tile with ideal column loads converged.
+
+Fix: the sample line is held high from time 0 until the first reset ends
+(``track=1`` on row 0 in ``benches/phases.sp``, and the same start in the
+settle, drift and swing decks), so the S/H tracks the column at the
+operating point. The posts ignore that first fall of the line.
+
+2. C1 from device capacitance alone
+===================================
+
+With only the barrier drain, the reset drain, the buffer gate and 1 fF of
+wire, C1 came out at 2.3 fF and the conversion gain at 48 uV/e- (gain bench,
+tt). A MOS capacitor on SN now sets C1 at 7.6 fF (gain bench at tt:
+14.7 uV/e-, chain gain 0.69).
+
+3. Reset kick
+=============
+
+The first reset switch (W/L 0.3/1.5 um) left SN 88 to 108 mV above VRST
+when RST_N rose, about 4,300 e- of channel charge (bench blk_front at tt,
+ss_3v0_0c and ff_3v6_70c). With SN above VRST the off switch conducts with
+only about 50 mV of gate margin: 63 fA at ff_3v6_70c. The column bench at tt
+showed the dark pixel moving 2.7 mV in 10 ms.
+
+Fix: the switch is now 0.15/0.6 um, which gives a kick of 18 to 22 mV
+(blk_front, all three corners) and an off current of 0.01 fA at tt and
+1.2 fA at ff_3v6_70c at VRST.
+
+4. Junction leakage of the sense node
+=====================================
+
+The architecture held all leakage on C1 to 0.2 fA at ff_3v6_70c. The kit's
+junction model does not allow it. The barrier's n+ drain alone leaks 1.6 fA
+at tt and 6.9 fA at ff_3v6_70c into the substrate, almost independent of
+its width and of VBAR (DC operating points of one sg13_hv_nmos, W 0.15 to
+0.3 um, VBAR 1.4 to 2.2 V). The reset switch's p+ drain leaks the other way,
+from the n-well.
+
+The MOS capacitor that sets C1 is a PMOS with its source and drain on SN, so
+its p+ junctions offset the barrier drain when hot. The net leakage on SN is
+2.3 fA at tt, 1.0 fA at ss_3v0_0c and 1.9 fA at ff_3v6_70c (blk_front), and
+the drift bench at tt reads 2.3 mV against 5 mV.
+
+The offset does not help the noise, because both directions make shot
+noise. The noise bench at tt puts 11.8 e- into the front-end part, the shot
+noise of about 2.2 fA over 10 ms. At ff_3v6_70c the sum of both directions
+is about 17 fA, 33 e- (``model/budget.py``). The reset noise limit of 15 e-
+is therefore not met with these devices; it stays on signoff/pending. Ways
+forward are a smaller drain on SN (drawn, not the default junction
+geometry) and a lower reverse bias on it.
+
+5. Buffer current
+=================
+
+The pixel loads ran at 17 to 19 nA instead of 10 nA (bench blk_buffer at all
+three corners), 56 to 62 nW per pixel against 40 nW. XMDIVIDE in the column
+bias carries 132 nA instead of 100 nA and XMPOUT copies more than a tenth,
+because neither ratio scales with W/L in weak inversion. XMPOUT is now 7 um
+long, which gives 9.0 to 10.1 nA over the corners (blk_colbias) and 32.7 nW
+per pixel (power bench at tt).
+
+6. Read-state noise operating point
+===================================
+
+In the read state of the noise bench, N3 and SN float. The operating point
+did not converge and the transient fallback gave a column at 0 V, so the
+.noise run printed millions of electrons. The bench now holds N3 through
+1 TOhm to its release level, SN through 100 TOhm next to the balancing
+current, and gives Newton a start (``.nodeset``). The hold resistors'
+noise is printed on its own (``hold_resistor_e``) and left out of the sum.
+
+7. Buffer thermal noise counted twice
+=====================================
+
+The architecture counted the buffer's white noise once, as kT/CB at the
+read. The noise bench weights it by 2(1 - cos 2 pi f T), because N2 is
+sampled onto C2 at release and again at the read, so its variance doubles.
+``model/budget.py`` now counts it twice as well (8.0 e- at tt instead of
+5.7 e-). The noise bench at tt gives 10.0 e-, since VBN's own noise reaches
+every buffer of the column. VBN now carries 5.4 pF.
