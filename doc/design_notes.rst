@@ -75,15 +75,23 @@ because neither ratio scales with W/L in weak inversion. XMPOUT is now 7 um
 long, which gives 9.0 to 10.1 nA over the corners (blk_colbias) and 32.7 nW
 per pixel (power bench at tt).
 
-6. Read-state noise operating point
-===================================
+6. Floating nodes in the noise bench
+=====================================
 
 In the read state of the noise bench, N3 and SN float. The operating point
-did not converge and the transient fallback gave a column at 0 V, so the
-.noise run printed millions of electrons. The bench now holds N3 through
-1 TOhm to its release level, SN through 100 TOhm next to the balancing
-current, and gives Newton a start (``.nodeset``). The hold resistors'
-noise is printed on its own (``hold_resistor_e``) and left out of the sum.
+did not converge and the transient fallback left the column at 0 V, so the
+.noise run printed millions of electrons. A bench current that balanced the
+leakage at SN's level worked at tt and ff_3v6_70c, but its DC sweep did not
+converge at ss_3v0_0c.
+
+The bench now pins SN through 1 Ohm at the level that a transient finds
+after the turn-off kick, reads the current noise into the pin in a run of
+its own, and integrates it as charge on the floating SN over 10 ms. N3 is
+held through 1 TOhm, and the photodiodes and VBN get their start from the
+operating point in reset. This converges at ff_3v6_70c. At tt and
+ss_3v0_0c the pinned operating point still converges only through the
+transient fallback, which leaves the photodiodes below their dark level,
+so those figures are not trusted (signoff/pending).
 
 7. Buffer thermal noise counted twice
 =====================================
@@ -94,3 +102,18 @@ sampled onto C2 at release and again at the read, so its variance doubles.
 ``model/budget.py`` now counts it twice as well (8.0 e- at tt instead of
 5.7 e-). The noise bench at tt gives 10.0 e-, since VBN's own noise reaches
 every buffer of the column. VBN now carries 5.4 pF.
+
+8. Gate margin of the off reset switch
+======================================
+
+With VRST 150 mV below VDD, the kick of about 25 mV leaves the off reset
+switch 125 mV of gate margin. At ff_3v6_70c it then conducts about 40 fA,
+so SN relaxes toward VRST during the integration: the drift bench read
+8.9 mV against 5 mV and the column bench counted three failures there, the
+dark pixel moving 6.7 mV (``signoff run``, all corners). A longer switch
+(0.15/1.2 um) conducts less but kicks 54 mV, and two switches in series
+gain little (DC operating points of the front at ff_3v6_70c).
+
+Fix: VRST is now 300 mV below VDD. The drift bench reads 0.65 mV at
+ff_3v6_70c and the column bench passes at every corner. The cost is 150 mV
+of SN range, and the linear swing at ss_3v0_0c is still 1.05 V.

@@ -53,6 +53,13 @@ def integrate(f, psd, interval=None):
     return low + 2 * _power_law_area(tail_f, tail_psd)
 
 
+def charge_variance(f, current_psd, interval):
+    """Variance (C^2) of the charge that a current noise (A^2/Hz) puts on a
+    floating node between two samples an interval apart."""
+    f, current_psd = np.asarray(f, float), np.asarray(current_psd, float)
+    return integrate(f, current_psd / (2 * np.pi * f) ** 2, interval)
+
+
 def _power_law_area(f, psd):
     """Exact area under a spectrum that follows a power law between points."""
     area = 0.0

@@ -90,8 +90,7 @@ def main():
     def charge_electrons(f, current_psd, start=None):
         """Charge that a current noise puts on the floating SN over the integration."""
         keep = f >= (start or f[0])
-        psd = current_psd[keep] / (2 * math.pi * f[keep]) ** 2
-        return math.sqrt(noise.integrate(f[keep], psd, INTEGRATION)) / bench.Q
+        return math.sqrt(noise.charge_variance(f[keep], current_psd[keep], INTEGRATION)) / bench.Q
 
     def parts(start):
         weighted = dict(interval=INTEGRATION, start=start)

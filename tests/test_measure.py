@@ -26,6 +26,14 @@ def test_reads_named_columns(tmp_path):
     assert columns["time"][-1] == pytest.approx(2e-6)
 
 
+def test_repeated_names_are_numbered(tmp_path):
+    table = write_table(tmp_path / "noise.dat", " frequency a_flicker a_flicker frequency\n 1 2 3 1\n 10 4 5 10\n")
+    with pytest.raises(wrdata.WaveformError, match="repeats"):
+        wrdata.read(table)
+    columns = wrdata.read(table, ["a_flicker", "a_flicker#2"], repeats=True)
+    assert columns["a_flicker#2"].tolist() == [3.0, 5.0]
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(wrdata.WaveformError, match="no such"):
         wrdata.read(tmp_path / "absent.dat")
@@ -181,3 +189,12 @@ def test_weighted_sense_node_from_1hz_and_1mhz():
 def test_bad_spectrum_fails(f, psd):
     with pytest.raises(ValueError):
         noise.integrate(f, psd)
+
+
+def test_shot_noise_charge_over_integration():
+    current, interval = 3e-15, 10e-3
+    f = np.geomspace(1e-3, 1e10, 261)
+    psd = np.full_like(f, 2 * noise.Q_ELECTRON * current)
+    variance = noise.charge_variance(f, psd, interval)
+    assert variance == pytest.approx(noise.Q_ELECTRON * current * interval, rel=0.02)
+    assert noise.charge_variance(f, 2 * psd, interval) == pytest.approx(2 * variance, rel=1e-6)
