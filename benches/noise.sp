@@ -44,6 +44,14 @@ VPIN   sn_pin 0 DC {sn_v0} AC 1
 RPIN   sn00 sn_pin {rpin}
 HPIN   pin_current 0 VPIN 1
 
+* Row 0's photodiodes float in the dark, and the operating point with the
+* reset open does not converge. After the transient they are pinned at the
+* level that the operating point in reset gave them.
+VPD00  pd00_pin 0 {pd00_v0}
+RPD00  pd00 pd00_pin {rpin}
+VPD01  pd01_pin 0 {pd01_v0}
+RPD01  pd01 pd01_pin {rpin}
+
 * N3 floats in the read state. 1 TOhm to its level at release holds it for
 * the operating point. Its noise is a bench artefact, left out of the sum.
 VHOLD  n3_hold 0 {n3_v0}
@@ -111,5 +119,11 @@ ac lin 1 1k 1k
 let chain_ac = mag(v(out0))
 let c1_ac = mag(i(VPIN)) / (2 * pi * 1k)
 print chain_ac c1_ac >> noise.params
+
+* transfer from SN to OUT over frequency, which the front-end current
+* noise sees once it has charged C1
+ac dec 20 1m 10g
+let transfer = mag(v(out0))
+wrdata transfer.dat transfer
 .endc
 .end

@@ -60,7 +60,9 @@ the drift bench at tt reads 2.3 mV against 5 mV.
 The offset does not help the noise, because both directions make shot
 noise. The noise bench at tt puts 11.8 e- into the front-end part, the shot
 noise of about 2.2 fA over 10 ms. At ff_3v6_70c the sum of both directions
-is about 17 fA, 33 e- (``model/budget.py``). The reset noise limit of 15 e-
+is about 17 fA, 33 e- (``model/budget.py``). The noise bench as it now
+stands (section 6) gives 9.8 e- at tt and 27.3 e- at ff_3v6_70c for this
+part. The reset noise limit of 15 e-
 is therefore not met with these devices; it stays on signoff/pending. Ways
 forward are a smaller drain on SN (drawn, not the default junction
 geometry) and a lower reverse bias on it.
@@ -87,11 +89,15 @@ converge at ss_3v0_0c.
 The bench now pins SN through 1 Ohm at the level that a transient finds
 after the turn-off kick, reads the current noise into the pin in a run of
 its own, and integrates it as charge on the floating SN over 10 ms. N3 is
-held through 1 TOhm, and the photodiodes and VBN get their start from the
-operating point in reset. This converges at ff_3v6_70c. At tt and
-ss_3v0_0c the pinned operating point still converges only through the
-transient fallback, which leaves the photodiodes below their dark level,
-so those figures are not trusted (signoff/pending).
+held through 1 TOhm, and VBN and row 0's photodiodes start from, and the
+photodiodes are pinned at, the levels of the operating point in reset.
+Every corner converges this way.
+
+A pinned SN passes noise at every frequency, and the first figures (51 e-
+at tt) were dominated by the channel resistance of the MOS capacitor, whose
+noise only moves charge within SN at gigahertz. The current noise is
+therefore weighted by the SN-to-OUT transfer from an AC run of the same
+deck, which brings the front-end part to 9.8 e- at tt.
 
 7. Buffer thermal noise counted twice
 =====================================

@@ -33,15 +33,15 @@ otherwise.
      - serious
      - sources ahead of the clamp weighted by 2(1 - cos 2 pi f T); kT/C2
        counted once from the release state; dark current off
-     - run: noise bench, total from 1 Hz and from 1 mHz agree within 0.5 %
-       at ff_3v6_70c (48.25 and 48.48 e-). Test: floating RC in
+     - run: noise bench, total from 1 Hz and from 1 mHz agree at
+       ff_3v6_70c (32.29 e- both). Test: floating RC in
        tests/test_measure.py
    * - DR3
      - reset-switch leakage noise and drift with VRST at VDD
      - serious
      - VRST below VDD (now 300 mV, see section 2), small reset switch
      - run: drift bench at ff_3v6_70c, 0.65 mV, reset off current 2.2 fA;
-       noise bench front-end part 45 e- at ff_3v6_70c (row not met)
+       noise bench front-end part 27 e- at ff_3v6_70c (row not met)
    * - DR4
      - N7's gate charge pulls N3 on select and the buffer's tail is still
        moving at 2 us
@@ -87,7 +87,8 @@ done.
        and raises the leakage
      - serious
      - a transient finds SN after the kick (22 mV at tt, 29 mV at
-       ff_3v6_70c) and the .noise runs pin SN there; the kick itself was cut
+       ff_3v6_70c) and the .noise runs pin SN there and weigh its current
+       noise as charge on C1; the kick itself was cut
        from 90 to 20 mV and VRST moved to 300 mV below VDD
      - run: noise bench, ``sn_release_v``
    * - no bench showed that a reset error is actually cancelled

@@ -30,8 +30,8 @@ FLICKER = re.compile(r"_(flicker|1overf)(#\d+)?$")
 # bench source resistors of the idle row's lines
 LINES = {"rrst1", "rclmp1", "rsel1"}
 
-# the resistor that holds the floating N3 for the operating point
-HOLD = {"rhold", "rholds", "rholdn", "rpin"}
+# the resistors that pin or hold floating nodes for the operating point
+HOLD = {"rhold", "rholds", "rholdn", "rpin", "rpd00", "rpd01"}
 
 
 def block_of(generator):
@@ -71,6 +71,7 @@ def main():
     f_release, release = generators(folder / "release.dat")
     f_front, front = generators(folder / "front.dat")
     f_read, read = generators(folder / "read.dat")
+    transfer = wrdata.read(folder / "transfer.dat", ["frequency", "transfer"])
 
     chain = given["chain_ac"]                                     # OUT per SN
     gain_out = chain * bench.Q / given["c1_ac"]                   # V/e- at OUT
@@ -88,7 +89,11 @@ def main():
         return math.sqrt(noise.integrate(f[keep], psd[keep], interval)) / gain_out
 
     def charge_electrons(f, current_psd, start=None):
-        """Charge that a current noise puts on the floating SN over the integration."""
+        """Charge that a current noise puts on the floating SN over the
+        integration, as far as the buffer and the output follower pass it."""
+        if not np.allclose(transfer["frequency"], f, rtol=1e-6):
+            raise wrdata.WaveformError("transfer.dat and front.dat cover different frequencies")
+        current_psd = current_psd * (transfer["transfer"] / chain) ** 2
         keep = f >= (start or f[0])
         return math.sqrt(noise.charge_variance(f[keep], current_psd[keep], INTEGRATION)) / bench.Q
 

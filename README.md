@@ -54,7 +54,7 @@ model rows are not built.
 | figure | limit | worst | corner | source |
 |---|---|---|---|---|
 | tile and columns, pixels read wrong | 0 | 0 | all | schematic, bench column |
-| reset noise (.noise estimate) | 15 e- rms | 48.5 e- rms (not met) | ff_3v6_70c | schematic, bench noise |
+| reset noise (.noise estimate) | 15 e- rms | 32.3 e- rms (not met; 17.2 at tt) | ff_3v6_70c | schematic, bench noise |
 | conversion gain | 12 to 18 uV/e- | 14.47 uV/e- | ff_3v6_70c | schematic, bench gain |
 | linear swing | 0.8 V | 1.055 V | ss_3v0_0c | schematic, bench swing |
 | INL | 1 % | 0.42 % | ss_3v0_0c | schematic, bench swing |
@@ -65,9 +65,7 @@ model rows are not built.
 | dynamic range | 69 dB | not built | | model |
 
 The reset noise is dominated by the shot noise of the junction currents on
-SN (45 e- at ff_3v6_70c). At tt and ss_3v0_0c the noise bench's operating
-point converges only through ngspice's transient fallback, and its figures
-there are not trusted. The open rows and their reasons are in
+SN (27 e- at ff_3v6_70c), followed by the buffer and its bias. The open rows and their reasons are in
 signoff/pending, and the design failures met so far in
 doc/design_notes.rst.
 
