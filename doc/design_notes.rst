@@ -91,7 +91,8 @@ after the turn-off kick, reads the current noise into the pin in a run of
 its own, and integrates it as charge on the floating SN over 10 ms. N3 is
 held through 1 TOhm, and VBN and row 0's photodiodes start from, and the
 photodiodes are pinned at, the levels of the operating point in reset.
-Every corner converges this way.
+This converges at tt and ff_3v6_70c. At ss_3v0_0c the read state still
+falls back to ngspice's transient operating point, and signoff notes it.
 
 A pinned SN passes noise at every frequency, and the first figures (51 e-
 at tt) were dominated by the channel resistance of the MOS capacitor, whose
