@@ -124,3 +124,19 @@ gain little (DC operating points of the front at ff_3v6_70c).
 Fix: VRST is now 300 mV below VDD. The drift bench reads 0.65 mV at
 ff_3v6_70c and the column bench passes at every corner. The cost is 150 mV
 of SN range, and the linear swing at ss_3v0_0c is still 1.05 V.
+
+9. Dark pixel in the column bench
+=================================
+
+The column bench first failed its dark pixel when it moved more than 2 mV
+beyond the photodiode's dark signal over the extra 9.7 ms of frame 2. At tt
+it moved 2.7 mV, then 2.0 mV after the reset switch was resized, from the
+junction leakage of SN (section 4) and not from a reset error.
+
+The bench now runs twice, with and without the 75 aC put on SN01 before
+clamp release, and a residual of more than 2 mV between the two runs is a
+failure (6 to 7 mV if uncancelled). The dark pixel's own move beyond the
+photodiode's dark signal is held to the specification's dark-drift limit of
+5 mV. With VRST 300 mV below VDD the residual is 0.02 mV at tt and 0.25 mV
+at ff_3v6_70c, and the move is under 2.2 mV at every corner
+(``signoff run``).
