@@ -138,5 +138,5 @@ clamp release, and a residual of more than 2 mV between the two runs is a
 failure (6 to 7 mV if uncancelled). The dark pixel's own move beyond the
 photodiode's dark signal is held to the specification's dark-drift limit of
 5 mV. With VRST 300 mV below VDD the residual is 0.02 mV at tt and 0.25 mV
-at ff_3v6_70c, and the move is under 2.2 mV at every corner
+at ff_3v6_70c, and the move stays within 1.8 mV at every corner
 (``signoff run``).
