@@ -37,20 +37,21 @@ IINJ  sn01 0 PWL(0 0 {tinj} 0 {tinj+tedge} {qinj/1.5u} {tinj+1.5u} {qinj/1.5u} {
 .csparam tint1 = {tint1}
 .csparam tint2 = {tint2}
 .csparam qinj  = {qinj}
+.csparam tinj  = {tinj}
 .csparam tstop = {2 * (5 * trow + tsettle) + trow + tint1 + tint2}
 
 .control
-save v(out0) v(out1) v(sh)
+save v(out0) v(out1) v(sh) v(sn01)
 tran 0.5u $&tstop
 set wr_singlescale
 set wr_vecnames
-wrdata column.dat v(out0) v(out1) v(sh)
-print iph00 iph01 iph10 iph11 tint1 tint2 qinj > column.params
+wrdata column.dat v(out0) v(out1) v(sh) v(sn01)
+print iph00 iph01 iph10 iph11 tint1 tint2 qinj tinj > column.params
 
 alterparam qinj = 0
 reset
-save v(out0) v(out1) v(sh)
+save v(out0) v(out1) v(sh) v(sn01)
 tran 0.5u $&tstop
-wrdata column_reference.dat v(out0) v(out1) v(sh)
+wrdata column_reference.dat v(out0) v(out1) v(sh) v(sn01)
 .endc
 .end

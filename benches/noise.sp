@@ -9,7 +9,7 @@
 *   release  RST_N high, CLAMP_N low, output v(N3, N2)
 *   front    the same state, output the current into the SN pin
 *   read     RST_N high, CLAMP_N high, SEL and SH high, output OUT
-* An AC run in the read state gives C1 and the chain gain. Row lines are
+* An AC run in the read state gives C1, the chain gain and N3's share. Row lines are
 * quiet DC levels. The photodiode's dark current is off.
 * measure/noisebench.py splits and weights the contributions.
 
@@ -117,8 +117,9 @@ setplot previous
 wrdata read.dat all
 ac lin 1 1k 1k
 let chain_ac = mag(v(out0))
+let n3_ac = mag(v(xtile.xp00.n3))
 let c1_ac = mag(i(VPIN)) / (2 * pi * 1k)
-print chain_ac c1_ac >> noise.params
+print chain_ac n3_ac c1_ac >> noise.params
 
 * transfer from SN to OUT over frequency, which the front-end current
 * noise sees once it has charged C1

@@ -140,3 +140,18 @@ photodiode's dark signal is held to the specification's dark-drift limit of
 5 mV. With VRST 300 mV below VDD the residual is 0.02 mV at tt and 0.25 mV
 at ff_3v6_70c, and the move stays within 1.8 mV at every corner
 (``signoff run``).
+
+10. kT/C2 referred with the wrong gain
+======================================
+
+When the noise bench moved to a pinned SN, the release-state kT/C2 sample
+was referred to OUT with the SN-to-OUT chain gain (0.69) instead of the
+N3-to-OUT gain (about 0.82), which understated that part by about 16 %. The
+AC run now also prints N3's response, and the post takes their ratio. At tt
+the kT/C2 part went from 3.6 to 4.2 e- and the total from 17.2 to 17.4 e-
+(noise bench at tt).
+
+The column bench's comparison of its two runs also relied on the second
+transient having run. The post now checks that SN01 took the injected
+charge in the first run and not in the reference (9.8 mV at tt), and
+fails otherwise.

@@ -34,7 +34,7 @@ otherwise.
      - sources ahead of the clamp weighted by 2(1 - cos 2 pi f T); kT/C2
        counted once from the release state; dark current off
      - run: noise bench, total from 1 Hz and from 1 mHz agree at
-       ff_3v6_70c (32.29 e- both). Test: floating RC in
+       ff_3v6_70c (32.38 and 32.39 e-). Test: floating RC in
        tests/test_measure.py
    * - DR3
      - reset-switch leakage noise and drift with VRST at VDD

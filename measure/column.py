@@ -17,11 +17,12 @@ CANCEL_RESIDUAL = 2e-3         # V left of the injected charge, against about 7 
 DARK_MOVE = 5e-3               # V beyond the photodiode's dark signal, the dark-drift limit
 FULL_SCALE = 0.8               # V
 HOLD_DELAY = 1e-6
+C1_MAX = 10e-15                # F, well above C1, to check that the charge went in
 
 
 def held_values(path):
-    """{(row, column, frame): output 1 us after that row's sample}"""
-    data = wrdata.read(path, ["time", "v(out0)", "v(out1)", "v(sh)"])
+    """{(row, column, frame): output 1 us after that row's sample}, and the data"""
+    data = wrdata.read(path, ["time", "v(out0)", "v(out1)", "v(sh)", "v(sn01)"])
     time = data["time"]
     falls = bench.sample_falls(time, data["v(sh)"], bench.supply())
     if len(falls) != 4:
@@ -30,14 +31,24 @@ def held_values(path):
     for edge, (row, frame) in zip(falls, [(0, 1), (1, 1), (0, 2), (1, 2)]):
         for column in (0, 1):
             held[(row, column, frame)] = waveform.value_at(time, data[f"v(out{column})"], edge + HOLD_DELAY)
-    return held
+    return held, data
+
+
+def sense_step(data, start):
+    """Change of SN01 over the 1.5 us injection, with 1.5 us to spare."""
+    return waveform.value_at(data["time"], data["v(sn01)"], start + 3e-6) - waveform.value_at(data["time"], data["v(sn01)"], start - 0.1e-6)
 
 
 def main():
     folder = bench.run_folder()
     given = bench.parameters(folder / "column.params")
-    held = held_values(folder / "column.dat")
-    reference = held_values(folder / "column_reference.dat")
+    held, injected_run = held_values(folder / "column.dat")
+    reference, reference_run = held_values(folder / "column_reference.dat")
+
+    # the two runs differ by the charge on SN01, or the comparison means nothing
+    injected = sense_step(reference_run, given["tinj"]) - sense_step(injected_run, given["tinj"])
+    if injected < 0.5 * given["qinj"] / C1_MAX:
+        raise wrdata.WaveformError(f"SN01 took {injected * 1e3:.2f} mV more in the injected run than in the reference: the charge did not go in")
 
     extra = given["tint2"] - given["tint1"]
     dark = bench.dark_current(bench.temperature())
@@ -59,6 +70,7 @@ def main():
     residual = drop(0, 1) - drop(0, 1, reference)
     figures["cancel01_residual_mv"] = residual * 1e3
     figures["injected_step_mv"] = given["qinj"] / bench.Q * np.mean(gains) * 1e-3
+    figures["injected_sn_mv"] = injected * 1e3
     failures += abs(residual) > CANCEL_RESIDUAL
 
     # and it stays dark

@@ -18,7 +18,6 @@ from measure import bench, noise, wrdata
 
 INTEGRATION = 10e-3
 FROM = 1.0
-PROBE = 1e3                    # Hz of the AC run that gives the conversion gain
 
 # generators of the column bias that load the column; the rest bias VBN
 COLUMN_LOAD = {"xmload"}
@@ -75,7 +74,7 @@ def main():
 
     chain = given["chain_ac"]                                     # OUT per SN
     gain_out = chain * bench.Q / given["c1_ac"]                   # V/e- at OUT
-    n3_to_out = chain / 1.0
+    n3_to_out = chain / given["n3_ac"]                           # OUT per N3
 
     def spectrum(run, blocks, kind="all"):
         total = 0

@@ -54,7 +54,7 @@ model rows are not built.
 | figure | limit | worst | corner | source |
 |---|---|---|---|---|
 | tile and columns, pixels read wrong | 0 | 0 | all | schematic, bench column |
-| reset noise (.noise estimate) | 15 e- rms | 32.3 e- rms (not met; 17.2 at tt) | ff_3v6_70c | schematic, bench noise |
+| reset noise (.noise estimate) | 15 e- rms | 32.4 e- rms (not met; 17.4 at tt) | ff_3v6_70c | schematic, bench noise |
 | conversion gain | 12 to 18 uV/e- | 14.47 uV/e- | ff_3v6_70c | schematic, bench gain |
 | linear swing | 0.8 V | 1.055 V | ss_3v0_0c | schematic, bench swing |
 | INL | 1 % | 0.42 % | ss_3v0_0c | schematic, bench swing |
