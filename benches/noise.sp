@@ -59,7 +59,7 @@ RHOLD  xtile.xp00.n3 n3_hold 1T
 
 * pixel 01 shares row 0 and floats too, on the other column
 RHOLDS xtile.xp01.sn vrst   1G
-RHOLDN xtile.xp01.n3 vddpix 1G
+RHOLDN xtile.xp01.n3 vclamp 1G
 
 * Newton does not find the floating nodes from its default start. The
 * photodiodes and VBN start where the operating point in reset had them,

@@ -2,8 +2,8 @@
 * ---------------------------------------------------------------------------
 * power.sp  static power of one pixel during integration
 * ---------------------------------------------------------------------------
-* Both rows run the normal sequence. The tile's own supply and the reset
-* level are averaged over 250 us of frame 1 integration, and their power is
+* Both rows run the normal sequence. The tile's own supply, the reset level
+* and the clamp level are averaged over 250 us of frame 1 integration, and their power is
 * shared by the four pixels.
 
 .include rig.sp
@@ -17,15 +17,17 @@ RSH   sh_b sh 1k
 
 .csparam supply = {vdd}
 .csparam reset_level = {vrst}
+.csparam clamp_level = {vclamp}
 .csparam tfrom  = {2 * trow + tsettle + 20u}
 .csparam tto    = {2 * trow + tsettle + 270u}
 
 .control
-save i(VPIX) i(VRST)
+save i(VPIX) i(VRST) i(VCLMP)
 tran 0.2u $&tto
 meas tran ipix avg i(VPIX) from=$&tfrom to=$&tto
 meas tran irst avg i(VRST) from=$&tfrom to=$&tto
-let pixel_nw = -(ipix * supply + irst * reset_level) / 4 * 1e9
+meas tran iclamp avg i(VCLMP) from=$&tfrom to=$&tto
+let pixel_nw = -(ipix * supply + irst * reset_level + iclamp * clamp_level) / 4 * 1e9
 print pixel_nw
 .endc
 .end

@@ -2,17 +2,18 @@
 * rig.sp  tile, columns and photodiodes on bench supplies
 * ---------------------------------------------------------------------------
 * The tile has a supply of its own (vddpix) so that its current can be
-* measured. The clamp level is tied to it. The row lines and the sample line
-* sh come from the deck.
+* measured. The row lines and the sample line sh come from the deck.
 
 .include ../cells/rotpix_pixel.sp
 .include ../cells/rotpix_tile.sp
 .include ../cells/rotpix_column.sp
 .include photodiode.sp
 
-* Reset level 300 mV below VDD: the off reset switch keeps its gate margin
-* once the turn-off kick has lifted SN.
-.param vrst  = {vdd - 0.3}
+* The reset level is fixed, because the barrier's drain on SN leaks more
+* with reverse bias. The clamp level sits 200 mV below VDD, so the off clamp
+* keeps a gate margin.
+.param vrst   = 2.7
+.param vclamp = {vdd - 0.2}
 .param vbar  = 1.4
 .param iref  = 2u
 .param dark  = 1
@@ -25,11 +26,12 @@
 VDD   vdd    0 {vdd}
 VPIX  vddpix 0 {vdd}
 VRST  vrst   0 {vrst}
+VCLMP vclamp 0 {vclamp}
 VBAR  vbar   0 {vbar}
 IREF0 vdd iref0 DC {iref}
 IREF1 vdd iref1 DC {iref}
 
-XTILE vddpix 0 vrst vddpix vbar rst_n0 clamp_n0 sel0 rst_n1 clamp_n1 sel1
+XTILE vddpix 0 vrst vclamp vbar rst_n0 clamp_n0 sel0 rst_n1 clamp_n1 sel1
 +     vbn0 col0 vbn1 col1 pd00 pd01 pd10 pd11 sn00 sn01 sn10 sn11 rotpix_tile
 
 * column readout with the column wire and a probe on each output

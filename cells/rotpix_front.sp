@@ -2,7 +2,7 @@
 * rotpix_front.sp  barrier gate and reset switch of the sense node
 * ---------------------------------------------------------------------------
 .subckt rotpix_front VDD VSS VRST VBAR RST_N PD SN
-XMBAR SN VBAR  PD   VSS sg13_hv_nmos w=0.3u l=1u   $ narrow drain keeps C1 small, long against DIBL from SN
-XMRST SN RST_N VRST VDD sg13_hv_pmos w=0.15u l=0.6u $ small channel charge, so the turn-off kick stays near 16 mV
-XMCAP SN    VSS   SN   VDD sg13_hv_pmos w=0.4u l=1.9u $ 4 fF in inversion; its p+ junctions offset the barrier drain's leak when hot
+XMBAR SN    VBAR  PD   VSS sg13_hv_nmos w=0.15u l=1u   $ narrowest drain on SN, long against DIBL from SN
+XMRST SN    RST_N VRST VDD sg13_hv_pmos w=0.15u l=0.6u $ small channel charge for a small turn-off kick; n-well at VDD keeps its body bias
+XMCAP VSS   SN    VSS  VSS sg13_hv_nmos w=1u    l=0.75u $ gate capacitor sets C1, channel at VSS so SN gains no junction
 .ends rotpix_front
