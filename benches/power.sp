@@ -22,11 +22,11 @@ RSH   sh_b sh 1k
 .csparam tto    = {2 * trow + tsettle + 270u}
 
 .control
-save i(VPIX) i(VRST) i(VCLMP)
+save i(VPIX) i(VRST) i(VCLAMP)
 tran 0.2u $&tto
 meas tran ipix avg i(VPIX) from=$&tfrom to=$&tto
 meas tran irst avg i(VRST) from=$&tfrom to=$&tto
-meas tran iclamp avg i(VCLMP) from=$&tfrom to=$&tto
+meas tran iclamp avg i(VCLAMP) from=$&tfrom to=$&tto
 let pixel_nw = -(ipix * supply + irst * reset_level + iclamp * clamp_level) / 4 * 1e9
 print pixel_nw
 .endc

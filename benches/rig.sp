@@ -26,7 +26,7 @@
 VDD   vdd    0 {vdd}
 VPIX  vddpix 0 {vdd}
 VRST  vrst   0 {vrst}
-VCLMP vclamp 0 {vclamp}
+VCLAMP vclamp 0 {vclamp}
 VBAR  vbar   0 {vbar}
 IREF0 vdd iref0 DC {iref}
 IREF1 vdd iref1 DC {iref}
