@@ -12,14 +12,4 @@ XP00 VDD VSS VRST VCLAMP VBAR VBN0 RST_N0 CLAMP_N0 SEL0 PD00 SN00 COL0 rotpix_pi
 XP01 VDD VSS VRST VCLAMP VBAR VBN1 RST_N0 CLAMP_N0 SEL0 PD01 SN01 COL1 rotpix_pixel
 XP10 VDD VSS VRST VCLAMP VBAR VBN0 RST_N1 CLAMP_N1 SEL1 PD10 SN10 COL0 rotpix_pixel
 XP11 VDD VSS VRST VCLAMP VBAR VBN1 RST_N1 CLAMP_N1 SEL1 PD11 SN11 COL1 rotpix_pixel
-
-* estimated row and column wire loads
-CWRST0  RST_N0   VSS 5f
-CWCLMP0 CLAMP_N0 VSS 5f
-CWSEL0  SEL0     VSS 5f
-CWRST1  RST_N1   VSS 5f
-CWCLMP1 CLAMP_N1 VSS 5f
-CWSEL1  SEL1     VSS 5f
-CWCOL0  COL0     VSS 10f
-CWCOL1  COL1     VSS 10f
 .ends rotpix_tile

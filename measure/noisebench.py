@@ -1,15 +1,18 @@
 # ---------------------------------------------------------------------------
-# noisebench.py  read noise of the noise bench, split into its parts
+# noisebench.py  read noise of the noise bench, split by mechanism
 # ---------------------------------------------------------------------------
-"""Every noise generator of the two .noise runs is assigned to a part by the
-block it sits in. Sources ahead of the clamp are weighted by 2(1 - cos 2 pi
-f T) over the 10 ms integration, since the read takes their difference from
-the release. The clamp's own sample at release, the output follower, the
-column load and the sample switch are sampled once and count whole, from
-1 Hz."""
+"""Every generator of the three .noise runs goes to one part by the block it
+sits in and its PSP mechanism, the suffix after the device name.
+
+Sources ahead of the clamp are weighted by 2(1 - cos 2 pi f T) over the
+10 ms integration, since the read takes their difference from the release.
+The clamp's sample at release counts whole, and the output follower, the
+column reference, its load mirror and the sample switch count whole from
+1 Hz. The current noise into the SN pin is put back on a floating SN through
+the admittance that SN sees, so an off switch of conductance g re-samples
+kT/C1 with the time constant C1/g."""
 
 import math
-import re
 import sys
 
 import numpy as np
@@ -18,111 +21,280 @@ from measure import bench, noise, wrdata
 
 INTEGRATION = 10e-3
 FROM = 1.0
+LOWEST = 1e-3
+AGREEMENT = 0.02
 
-# generators of the column bias that load the column; the rest bias VBN
-COLUMN_LOAD = {"xmload"}
+PARTS = ("kt_c2_e", "buffer_thermal_e", "buffer_flicker_e", "follower_e", "sample_e")
 
-SUFFIX = re.compile(r"_(flicker|ibd|ibs|idid|ididedge|igd|igig|igs|rbulk|rdrain|rgate|rjund|rjuns|rsource|rwell|thermal|1overf)(#\d+)?$")
-FLICKER = re.compile(r"_(flicker|1overf)(#\d+)?$")
+# PSP103 generators, and the two of ngspice's resistors
+MECHANISMS = {
+    "idid":     "channel",
+    "ididedge": "channel",
+    "igig":     "channel",
+    "flicker":  "flicker",
+    "igs":      "gate",
+    "igd":      "gate",
+    "ibs":      "junction",
+    "ibd":      "junction",
+    "rgate":    "resistance",
+    "rsource":  "resistance",
+    "rdrain":   "resistance",
+    "rbulk":    "resistance",
+    "rwell":    "resistance",
+    "rjuns":    "resistance",
+    "rjund":    "resistance",
+    "thermal":  "resistance",
+    "1overf":   "flicker",
+}
+SHOT = {"gate", "junction"}
 
+# pixel blocks by instance name
+PIXEL_BLOCKS = {"xfront": "front", "xbuffer": "buffer", "xcancel": "cancel", "xout": "out"}
 
-# bench source resistors of the idle row's lines
+# column bias: the reference and the load mirror drive the column, the rest sets VBN
+COLUMN_LOAD = {"xmref", "xmload"}
+VBN_BRANCH = {"xmdivide", "xmpdiode", "xmpout", "xmbias", "xcvbn1", "xcvbn2", "xcvbn3", "xcvbn4"}
+
+# bench resistors, left out of every part: pins and holds sit on floating
+# nodes, while the idle row's lines reach the column as the follower does
+HOLDS = {"rpin", "rpin01", "rpd00", "rpd01", "rpd10", "rpd11", "rhold00", "rhold01"}
 LINES = {"rrst1", "rclmp1", "rsel1"}
+BENCH = HOLDS | LINES
 
-# the resistors that pin or hold floating nodes for the operating point
-HOLD = {"rhold", "rholds", "rholdn", "rpin", "rpd00", "rpd01"}
+# the pixel whose SN is read through the pin
+PIXEL = ("xtile", "xp00")
 
 
-def block_of(generator):
-    """front, buffer, cancel, out, load, vbn, sample or lines, from the generator's path."""
-    if generator in LINES:
-        return "lines"
-    if generator in HOLD:
-        return "hold"
-    path = generator.split(".")
-    for name, block in (("xfront", "front"), ("xbuffer", "buffer"), ("xcancel", "cancel"), ("xout", "out"), ("xsh", "sample")):
-        if name in path:
-            return block
-    if "xbias" in path:
-        return "load" if path[path.index("xbias") + 1] in COLUMN_LOAD else "vbn"
-    raise ValueError(f"noise generator {generator} sits in no known block")
+# ---------------------------------------------------------------------------
+# generators and their parts
+# ---------------------------------------------------------------------------
+
+def block_of(device):
+    """(block, device name) of a device path such as ('xtile', 'xp00', 'xfront', 'xmrst')."""
+    if len(device) == 1 and device[0] in BENCH:
+        return "bench", device[0]
+    if len(device) == 4 and device[0] == "xtile" and device[2] in PIXEL_BLOCKS:
+        return PIXEL_BLOCKS[device[2]], device[3]
+    if len(device) == 3 and device[0].startswith("xcol"):
+        if device[1] == "xsh":
+            return "sample", device[2]
+        if device[1] == "xbias" and device[2] in COLUMN_LOAD:
+            return "load", device[2]
+        if device[1] == "xbias" and device[2] in VBN_BRANCH:
+            return "vbn", device[2]
+    raise ValueError(f"noise generator of {'.'.join(device)} sits in no known block")
+
+
+def part_of(run, device, mechanism):
+    """The part, dark_shot_e, a left-out name, or None where another run counts it."""
+    block, name = block_of(device)
+    if block == "bench":
+        return f"bench_{name}_e"
+
+    if run == "release":
+        return "kt_c2_e" if block == "cancel" else None
+
+    if run == "front":
+        # The buffer's own noise is counted in the read run, where SN is
+        # pinned. Here only the current that its gate draws from SN counts.
+        # The barrier passes the photodiode's current, set in the bench by
+        # the PD pin, and the model adds that shot noise, so it stays apart.
+        if tuple(device[:2]) != PIXEL:
+            return None
+        if block == "front" and mechanism in SHOT:
+            return "dark_shot_e"
+        if block == "front" and name == "xmbar":
+            return "barrier_channel_e"
+        if block == "front":
+            return "kt_c2_e"
+        if block == "buffer" and name == "xmfollow" and mechanism in SHOT:
+            return "dark_shot_e"
+        return None
+
+    if run == "read":
+        if block == "front":
+            return None
+        if block in ("buffer", "vbn"):
+            return "buffer_flicker_e" if mechanism == "flicker" else "buffer_thermal_e"
+        if block == "cancel":
+            return "kt_c2_e"
+        if block in ("out", "load"):
+            return "follower_e"
+        if block == "sample":
+            return "sample_e"
+
+    raise ValueError(f"no noise run called {run}")
+
+
+def split_name(column, totals):
+    """(device total, device path, mechanism) of one generator column."""
+    name = column.split("#")[0]
+    owner = max((total for total in totals if name.startswith(total + "_")), key=len, default=None)
+    if owner is None:
+        raise wrdata.WaveformError(f"noise generator {column} belongs to no device total")
+    suffix = name[len(owner) + 1:]
+    if suffix not in MECHANISMS:
+        raise wrdata.WaveformError(f"noise generator {column} has a mechanism of no known kind ({suffix})")
+
+    path = owner.split(".")
+    if len(path) > 1 and path[0] in ("n", "r"):
+        path = path[1:-1]
+    return owner, tuple(path), MECHANISMS[suffix]
 
 
 def generators(path):
-    """{generator: (frequency, total PSD, flicker PSD)} in V^2/Hz, checked against the total."""
+    """Frequencies and {column: (device path, mechanism, PSD)} of one .noise
+    run, checked against the device totals and onoise_spectrum."""
     columns = wrdata.read(path, ["frequency", "onoise_spectrum"], repeats=True)
     f = columns["frequency"]
-    found = {}
-    for name, density in columns.items():
-        if not name.startswith("onoise_") or name == "onoise_spectrum" or SUFFIX.search(name):
+    if not np.allclose(f, columns.get("frequency#2", f)):
+        raise wrdata.WaveformError(f"{path}: two frequency columns disagree")
+    if f[0] > LOWEST * 1.001:
+        raise wrdata.WaveformError(f"{path}: starts at {f[0]:g} Hz, above {LOWEST:g} Hz")
+
+    names = [name[len("onoise_"):] for name in columns if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = {name for name in names if any(other.startswith(name + "_") for other in names)}
+    found, shares = {}, {}
+    for name in names:
+        if name in totals:
             continue
-        flicker = sum(columns[other] ** 2 for other in columns if other.startswith(name) and FLICKER.search(other[len(name):]))
-        found[name[len("onoise_"):]] = (density ** 2, np.minimum(flicker, density ** 2))
-    whole = sum(total for total, _ in found.values())
+        owner, device, mechanism = split_name(name, totals)
+        psd = columns["onoise_" + name] ** 2
+        found[name] = (device, mechanism, psd)
+        shares[owner] = shares.get(owner, 0) + psd
+    if not found:
+        raise wrdata.WaveformError(f"{path}: no noise generators")
+
+    for owner in totals:
+        if not np.allclose(shares.get(owner, 0), columns["onoise_" + owner] ** 2, rtol=0.02, atol=1e-40):
+            raise wrdata.WaveformError(f"{path}: the generators of {owner} do not add up to its total")
+    whole = sum(psd for _, _, psd in found.values())
     if not np.allclose(whole, columns["onoise_spectrum"] ** 2, rtol=0.02, atol=1e-40):
         raise wrdata.WaveformError(f"{path}: the generators do not add up to onoise_spectrum")
     return f, found
 
 
-def main():
-    folder = bench.run_folder()
+# ---------------------------------------------------------------------------
+# integrals
+# ---------------------------------------------------------------------------
+
+def floating_node(current_psd, admittance, transfer):
+    """Output PSD of a current noise into a pinned node once the node floats:
+    the short-circuit current over the node's admittance, times the node's
+    transfer to the output."""
+    return current_psd * np.abs(transfer) ** 2 / np.abs(admittance) ** 2
+
+
+def electrons(f, psd, gain, start=None, interval=None):
+    keep = f >= (start or f[0])
+    return math.sqrt(noise.integrate(f[keep], psd[keep], interval)) / gain
+
+
+def sn_time_constant(f, admittance):
+    """C1 and g of SN from its admittance at the lowest frequency."""
+    conductance = admittance.real[0]
+    capacitance = admittance.imag[0] / (2 * np.pi * f[0])
+    if conductance <= 0 or capacitance <= 0:
+        raise wrdata.WaveformError(f"SN's admittance at {f[0]:g} Hz is not a conductance and a capacitance: {admittance[0]}")
+    return capacitance, conductance
+
+
+def same_frequencies(*records):
+    first = records[0]
+    for other in records[1:]:
+        if len(other) != len(first) or not np.allclose(other, first, rtol=1e-6):
+            raise wrdata.WaveformError("the noise and AC tables cover different frequencies")
+
+
+def split(runs, given, admittance, transfer):
+    """Every generator's contribution in e- rms, from 1 mHz and from 1 Hz.
+
+    runs holds (frequencies, generators) for release, front and read; given
+    holds chain_ac, n3_ac and c1_ac from the deck."""
+    chain = given["chain_ac"]
+    gain = chain * bench.Q / given["c1_ac"]
+    n3_to_out = chain / given["n3_ac"]
+    rows = []
+    for run, (f, found) in runs.items():
+        for name, (device, mechanism, psd) in found.items():
+            part = part_of(run, device, mechanism)
+            if part is None:
+                continue
+            if run == "release":
+                out, weighted, fixed = psd * n3_to_out ** 2, False, False
+            elif run == "front":
+                out, weighted, fixed = floating_node(psd, admittance, transfer), True, False
+            elif part in ("follower_e", "sample_e") or device[0] in LINES:
+                out, weighted, fixed = psd, False, True
+            else:
+                out, weighted, fixed = psd, True, False
+            interval = INTEGRATION if weighted else None
+            rows.append({
+                "part": part, "run": run, "generator": name, "device": ".".join(device), "mechanism": mechanism,
+                "from_1mhz": electrons(f, out, gain, FROM if fixed else None, interval),
+                "from_1hz": electrons(f, out, gain, FROM, interval),
+            })
+    return rows, gain
+
+
+def quadrature(rows, key, part):
+    return math.sqrt(sum(row[key] ** 2 for row in rows if row["part"] == part))
+
+
+def write_split(path, rows):
+    order = list(PARTS) + ["dark_shot_e"] + sorted({row["part"] for row in rows} - set(PARTS) - {"dark_shot_e"})
+    lines = [f"{'part':22s} {'e- rms':>9s}  {'run':8s} {'mechanism':11s} generator"]
+    for part in order:
+        for row in sorted((row for row in rows if row["part"] == part), key=lambda row: -row["from_1mhz"]):
+            if row["from_1mhz"] >= 0.01:
+                lines.append(f"{part:22s} {row['from_1mhz']:9.3f}  {row['run']:8s} {row['mechanism']:11s} {row['generator']}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ---------------------------------------------------------------------------
+# bench figures
+# ---------------------------------------------------------------------------
+
+def figures(folder):
     given = bench.parameters(folder / "noise.params")
-    f_release, release = generators(folder / "release.dat")
-    f_front, front = generators(folder / "front.dat")
-    f_read, read = generators(folder / "read.dat")
+    runs = {run: generators(folder / f"{run}.dat") for run in ("release", "front", "read")}
+    table = wrdata.read(folder / "admittance.dat", ["frequency", "admittance_re", "admittance_im"])
     transfer = wrdata.read(folder / "transfer.dat", ["frequency", "transfer"])
+    same_frequencies(runs["front"][0], table["frequency"], transfer["frequency"])
 
-    chain = given["chain_ac"]                                     # OUT per SN
-    gain_out = chain * bench.Q / given["c1_ac"]                   # V/e- at OUT
-    n3_to_out = chain / given["n3_ac"]                           # OUT per N3
+    admittance = table["admittance_re"] + 1j * table["admittance_im"]
+    rows, gain = split(runs, given, admittance, transfer["transfer"])
+    write_split(folder / "split.txt", rows)
 
-    def spectrum(run, blocks, kind="all"):
-        total = 0
-        for name, (whole, flicker) in run.items():
-            if block_of(name) in blocks:
-                total = total + {"all": whole, "white": whole - flicker, "flicker": flicker}[kind]
-        return total
+    found = {part: quadrature(rows, "from_1mhz", part) for part in PARTS}
+    total = math.sqrt(sum(value ** 2 for value in found.values()))
+    from_1hz = math.sqrt(sum(quadrature(rows, "from_1hz", part) ** 2 for part in PARTS))
+    if abs(total - from_1hz) > AGREEMENT * total:
+        raise wrdata.WaveformError(f"total {total:.3f} e- from 1 mHz against {from_1hz:.3f} e- from 1 Hz: "
+                                   "a source counts below 1 Hz that the weighting should remove")
 
-    def electrons(f, psd, interval=None, start=None):
-        keep = f >= (start or f[0])
-        return math.sqrt(noise.integrate(f[keep], psd[keep], interval)) / gain_out
-
-    def charge_electrons(f, current_psd, start=None):
-        """Charge that a current noise puts on the floating SN over the
-        integration, as far as the buffer and the output follower pass it."""
-        if not np.allclose(transfer["frequency"], f, rtol=1e-6):
-            raise wrdata.WaveformError("transfer.dat and front.dat cover different frequencies")
-        current_psd = current_psd * (transfer["transfer"] / chain) ** 2
-        keep = f >= (start or f[0])
-        return math.sqrt(noise.charge_variance(f[keep], current_psd[keep], INTEGRATION)) / bench.Q
-
-    def parts(start):
-        weighted = dict(interval=INTEGRATION, start=start)
-        return {
-            "kt_c2_e": math.hypot(
-                electrons(f_release, spectrum(release, {"cancel"}) * n3_to_out ** 2),
-                electrons(f_read, spectrum(read, {"cancel"}), **weighted)),
-            "buffer_thermal_e": electrons(f_read, spectrum(read, {"buffer", "vbn"}, "white"), **weighted),
-            "buffer_flicker_e": electrons(f_read, spectrum(read, {"buffer", "vbn"}, "flicker"), **weighted),
-            "follower_e": electrons(f_read, spectrum(read, {"out", "load"}), start=FROM),
-            "sample_e": electrons(f_read, spectrum(read, {"sample"}), start=FROM),
-            "leakage_e": charge_electrons(f_front, spectrum(front, {"front"}), start=start),
-            "lines_e": electrons(f_read, spectrum(read, {"lines"}), start=FROM),
-        }
-
-    figures = parts(None)
-    hold = electrons(f_read, spectrum(read, {"hold"}))
-    figures["total_e"] = math.sqrt(sum(value ** 2 for value in figures.values()))
-    figures["total_from_1hz_e"] = math.sqrt(sum(value ** 2 for value in parts(FROM).values()))
-    figures |= {
-        "cg_uv_per_e": gain_out * 1e6,
+    capacitance, conductance = sn_time_constant(table["frequency"], admittance)
+    found |= {
+        "total_e": total,
+        "total_from_1mhz_e": total,
+        "total_from_1hz_e": from_1hz,
+        "dark_shot_e": quadrature(rows, "from_1mhz", "dark_shot_e"),
+        "sn_tau_ms": capacitance / conductance * 1e3,
+        "sn_conductance_fs": conductance * 1e15,
+        "sn_c1_ff": capacitance * 1e15,
+        "cg_uv_per_e": gain * 1e6,
         "c1_ff": given["c1_ac"] * 1e15,
-        "chain": chain,
+        "chain": given["chain_ac"],
         "sn_release_v": given["sn_release"],
         "pin_fa": given["pin_fa"],
-        "hold_resistor_e": hold,
     }
-    bench.report(figures)
+    for part in sorted({row["part"] for row in rows} - set(PARTS) - {"dark_shot_e"}):
+        found[part] = quadrature(rows, "from_1mhz", part)
+    return found
+
+
+def main():
+    bench.report(figures(bench.run_folder()))
     return 0
 
 

@@ -47,9 +47,25 @@ def read(path, names=(), repeats=False):
         raise WaveformError(f"{path}: a value is not finite")
 
     columns = {name.lower(): table[:, index] for index, name in enumerate(header)}
+    for name in names:
+        if name.lower() not in columns:
+            for spelling in extracted_spellings(name.lower()):
+                if spelling in columns:
+                    columns[name.lower()] = columns[spelling]
+                    break
     if missing := [name for name in names if name.lower() not in columns]:
         raise WaveformError(f"{path}: no column {', '.join(missing)} among {', '.join(header)}")
     return columns
+
+
+def extracted_spellings(name):
+    """Names a probe v(a.b.c) takes once a drawn cell is extracted flat:
+    below the instance of the drawn cell the path is joined by underscores,
+    as in v(a.b_c) for a drawn a."""
+    if not (name.startswith("v(") and name.endswith(")")):
+        return []
+    path = name[2:-1].split(".")
+    return [f"v({'.'.join(path[:keep])}.{'_'.join(path[keep:])})" for keep in range(len(path) - 2, 0, -1)]
 
 
 def _is_number(word):

@@ -198,3 +198,17 @@ def test_shot_noise_charge_over_integration():
     variance = noise.charge_variance(f, psd, interval)
     assert variance == pytest.approx(noise.Q_ELECTRON * current * interval, rel=0.02)
     assert noise.charge_variance(f, 2 * psd, interval) == pytest.approx(2 * variance, rel=1e-6)
+
+
+def test_probe_found_under_its_extracted_name(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text("time v(xtile.xp11_n2) v(out0)\n0 1.0 2.0\n1e-6 1.5 2.5\n")
+    columns = wrdata.read(path, ["time", "v(xtile.xp11.n2)", "v(out0)"])
+    assert columns["v(xtile.xp11.n2)"].tolist() == [1.0, 1.5]
+
+
+def test_probe_under_neither_name_fails(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text("time v(xtile.xp10_n2)\n0 1.0\n1e-6 1.5\n")
+    with pytest.raises(wrdata.WaveformError, match="no column"):
+        wrdata.read(path, ["time", "v(xtile.xp11.n2)"])
