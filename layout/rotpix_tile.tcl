@@ -29,7 +29,9 @@ set columns {
 # ---- floorplan -------------------------------------------------------------
 # M3 tracks (y) and M4 bus lines (x) of the pixel. The row lines run along
 # the tile edge, with VSS between them and anything that touches SN. SN
-# runs just above its devices, on its own, to keep its wiring short.
+# runs just above its devices, on its own, to keep its wiring short. COL
+# runs between VDD and VSS, because beside VBN its swing moved the bias of
+# every buffer in the column by about 6 mV.
 array set track {
     SEL      0.5    CLAMP_N  1.5    RST_N    2.5    VSS      3.5
     VBAR     4.5    VDD      5.5
@@ -37,8 +39,8 @@ array set track {
     VCLAMP   14.5   COL      15.5
 }
 array set bus {
-    VSS      0.6    VDD      1.6    VBAR     2.6    VRST     3.6
-    VCLAMP   4.6    VBN      5.6    COL      6.6
+    VBN      0.6    VBAR     1.6    VRST     2.6    VCLAMP   3.6
+    VDD      4.6    COL      5.6    VSS      6.6
 }
 set shared {SEL CLAMP_N RST_N VSS VBAR VDD VRST VCLAMP}
 set device_y   8.7
@@ -153,7 +155,7 @@ foreach {x m5_end m6_end} [list $xd $level_a $level_a $xb $level_a $level_b $xc 
 }
 
 # VSS bar to the bus, N2 bar to the follower, N3 down to its track
-rect m5 [expr {$bus(VSS) - 0.3}] [expr {$level_a - 0.5}] [expr {$xb + 0.5}] [expr {$level_a + 0.5}]
+rect m5 [expr {min($bus(VSS), $xd) - 0.5}] [expr {$level_a - 0.5}] [expr {$xb + 0.5}] [expr {$level_a + 0.5}]
 stack $bus(VSS) $level_a 4 5
 rect m5 [expr {$n2_x - 0.3}] [expr {$level_b - 0.5}] [expr {$xc + 0.5}] [expr {$level_b + 0.5}]
 stack $n2_x $level_b 4 5
