@@ -3,11 +3,11 @@
 * ---------------------------------------------------------------------------
 .subckt rotpix_cancel VDD N2 N3 VCLAMP CLAMP_N
 
-* C2, four 8 x 8 um units, top plates on N3
-XC2A    N3 N2                 cap_cmim     w=8u   l=8u    $ 4 x 102 fF for kT/C2; units match the drawn array
-XC2B    N3 N2                 cap_cmim     w=8u   l=8u
-XC2C    N3 N2                 cap_cmim     w=8u   l=8u
-XC2D    N3 N2                 cap_cmim     w=8u   l=8u
+* C2, four 9 x 9 um units, top plates on N3
+XC2A    N3 N2                 cap_cmim     w=9u   l=9u    $ 4 x 128 fF for kT/C2; units match the drawn array
+XC2B    N3 N2                 cap_cmim     w=9u   l=9u
+XC2C    N3 N2                 cap_cmim     w=9u   l=9u
+XC2D    N3 N2                 cap_cmim     w=9u   l=9u
 
 XMCLAMP N3 CLAMP_N VCLAMP VDD sg13_hv_pmos w=0.3u l=0.8u  $ narrow for a small kick, long against DIBL leakage
 .ends rotpix_cancel

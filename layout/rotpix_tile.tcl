@@ -21,9 +21,9 @@ set devices {
 # dummy column has both plates on VSS, so LVS drops it as shorted.
 #   name   w   l   units  top  bottom
 set columns {
-    XCD    8   8   4      VSS  VSS
-    XCB    8   8   4      N2   VSS
-    XC2    8   8   4      N3   N2
+    XCD    9   9   4      VSS  VSS
+    XCB    9   9   4      N2   VSS
+    XC2    9   9   4      N3   N2
 }
 
 # ---- floorplan -------------------------------------------------------------
@@ -123,7 +123,7 @@ foreach x [concat [lmap pin $pins(VSS) {lindex $pin 0}] $axis_x] {
 stack $axis_x $track(VSS) 2 4
 
 # ---- pixel: MIM columns ----------------------------------------------------
-# Columns on a 9.8 um pitch (plate plus 0.6 um) stop 3 um short of the
+# Columns on a pitch of the plate plus 1.8 um stop 2.3 um short of the
 # mirror axis, which leaves room for a VSS shield between the C2 columns of
 # neighbouring pixels. The plates reach down into a via band of three levels.
 set level_a [expr {$mim_bottom - 1.5}]
@@ -134,7 +134,7 @@ set k 0
 foreach {name w l units top bottom} $columns {
     set pitch [expr {$w + 1.8}]
     set height [expr {$units * ($l + 1.8)}]
-    set x [expr {$axis_x - 6.3 - ($count - $k - 1) * $pitch}]
+    set x [expr {$axis_x - $w / 2.0 - 2.3 - ($count - $k - 1) * $pitch}]
     set cell [magic::gencell_makecell sg13g2::cap_cmim w $w l $l ny $units]
     load rotpix_tile_pixel
     getcell $cell child 0 0 parent ${x}um [expr {$mim_bottom + $height / 2}]um
