@@ -15,6 +15,11 @@
 * gives C1, the chain gain, N3's share and the transfer from SN to OUT. Row
 * lines are quiet DC levels. The photodiode's dark current is off.
 * measure/noisebench.py splits and weights the contributions.
+*
+* Inner nets are named as in the schematic (xtile.xp00.n3). On the drawn
+* tile signoff renames them to its flat, labelled nets (xtile.xp00_n3). A
+* misspelt node would only add a dangling one, so the post stops when a
+* tile net that the run names is not in the extracted netlist.
 
 .include rig.sp
 

@@ -2,7 +2,10 @@
 # noisebench.py  read noise of the noise bench, split by mechanism
 # ---------------------------------------------------------------------------
 """Every generator of the three .noise runs goes to one part by the block it
-sits in and its PSP mechanism, the suffix after the device name.
+sits in and its PSP mechanism, the suffix after the device name. In the
+drawn tile the devices are flat and renumbered, so each is first given the
+block and name of its schematic counterpart by its model and the nets it
+touches in the netlist that the run simulated.
 
 Sources ahead of the clamp are weighted by 2(1 - cos 2 pi f T) over the
 10 ms integration, since the read takes their difference from the release.
@@ -13,7 +16,9 @@ the admittance that SN sees, so an off switch of conductance g re-samples
 kT/C1 with the time constant C1/g."""
 
 import math
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -64,6 +69,30 @@ BENCH = HOLDS | LINES
 # the pixel whose SN is read through the pin
 PIXEL = ("xtile", "xp00")
 
+# extracted tile, as signoff writes it into the run folder
+NETLIST = "cells.spice"
+DECK = "run.sp"
+TILE = "rotpix_tile"
+TILE_INSTANCE = "xtile"
+NMOS, PMOS, MIM = "sg13_hv_nmos", "sg13_hv_pmos", "cap_cmim"
+
+# Roles of the flat tile's devices: schematic block and name, model, gate,
+# and the channel ends or plates in either order. {r} and {c} stand for the
+# pixel's row and column, * for any net. Bulks are not compared.
+ROLES = {
+    "barrier":          ("xfront",  "xmbar",    NMOS, "vbar",           ("sn{r}{c}", "pd{r}{c}")),
+    "reset switch":     ("xfront",  "xmrst",    PMOS, "rst_n{r}",       ("sn{r}{c}", "vrst")),
+    "c1":               ("xfront",  "xmcap",    NMOS, "sn{r}{c}",       ("vss", "vss")),
+    "buffer follower":  ("xbuffer", "xmfollow", NMOS, "sn{r}{c}",       ("vdd", "xp{r}{c}_n2")),
+    "buffer load":      ("xbuffer", "xmload",   NMOS, "vbn{c}",         ("xp{r}{c}_n2", "vss")),
+    "cb":               ("xbuffer", "xcb",      MIM,  None,             ("xp{r}{c}_n2", "vss")),
+    "c2":               ("xcancel", "xc2",      MIM,  None,             ("xp{r}{c}_n3", "*")),
+    "clamp":            ("xcancel", "xmclamp",  PMOS, "clamp_n{r}",     ("xp{r}{c}_n3", "vclamp")),
+    "output follower":  ("xout",    "xmfollow", NMOS, "xp{r}{c}_n3",    ("vdd", "xp{r}{c}_xout_source")),
+    "row select":       ("xout",    "xmselect", NMOS, "sel{r}",         ("xp{r}{c}_xout_source", "col{c}")),
+    "dummy":            (None,      None,       MIM,  None,             ("vss", "vss")),
+}
+
 
 # ---------------------------------------------------------------------------
 # generators and their parts
@@ -73,6 +102,8 @@ def block_of(device):
     """(block, device name) of a device path such as ('xtile', 'xp00', 'xfront', 'xmrst')."""
     if len(device) == 1 and device[0] in BENCH:
         return "bench", device[0]
+    if len(device) == 3 and device[:2] == (TILE_INSTANCE, "xdummy"):
+        return "dummy", device[2]
     if len(device) == 4 and device[0] == "xtile" and device[2] in PIXEL_BLOCKS:
         return PIXEL_BLOCKS[device[2]], device[3]
     if len(device) == 3 and device[0].startswith("xcol"):
@@ -90,6 +121,8 @@ def part_of(run, device, mechanism):
     block, name = block_of(device)
     if block == "bench":
         return f"bench_{name}_e"
+    if block == "dummy":
+        return "dummy_e"
 
     if run == "release":
         return "kt_c2_e" if block == "cancel" else None
@@ -175,6 +208,171 @@ def generators(path):
 
 
 # ---------------------------------------------------------------------------
+# extracted tile
+# ---------------------------------------------------------------------------
+
+def subcircuit(path, name=TILE):
+    """Devices {instance: (model, nets)} and every net of one subcircuit of a
+    SPICE netlist, in lower case. Wiring capacitors count for the nets
+    alone, as they make no noise."""
+    path = Path(path)
+    if not path.is_file():
+        raise wrdata.WaveformError(f"{path}: no such netlist")
+
+    # join continuation lines
+    lines = []
+    for line in path.read_text(errors="replace").lower().splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    devices, nets, inside, found = {}, set(), False, False
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == name
+            found = found or inside
+            if inside:
+                nets.update(word for word in words[2:] if "=" not in word)
+            continue
+        if words[0] == ".ends":
+            inside = False
+            continue
+        if not inside or words[0].startswith("."):
+            continue
+        terms = [word for word in words[1:] if "=" not in word]
+        if words[0][0] == "c":
+            nets.update(terms[:2])
+            continue
+        if words[0][0] == "m" and len(terms) >= 5:
+            model, ends = terms[4], tuple(terms[:4])
+        elif words[0][0] == "x" and len(terms) >= 2:
+            model, ends = terms[-1], tuple(terms[:-1])
+        else:
+            model, ends = "", tuple(terms[:2])
+        devices[words[0]] = (model, ends)
+        nets.update(ends)
+    if not found:
+        raise wrdata.WaveformError(f"{path}: no subcircuit {name}")
+    if not devices:
+        raise wrdata.WaveformError(f"{path}: subcircuit {name} holds no devices")
+    return devices, nets
+
+
+def deck_nodes(path, instance=TILE_INSTANCE):
+    """Nodes below instance that a deck names, such as xp00_n3 of xtile.xp00_n3."""
+    path = Path(path)
+    if not path.is_file():
+        raise wrdata.WaveformError(f"{path}: no such deck")
+    text = "\n".join(line for line in path.read_text(errors="replace").lower().splitlines()
+                     if not line.lstrip().startswith("*"))
+    return set(re.findall(rf"(?<![\w.]){re.escape(instance)}\.([\w.\[\]#]+)", text))
+
+
+def _pattern(template):
+    if template == "*":
+        return re.compile(r"\S+")
+    pieces = re.split(r"\{([rc])\}", template)
+    return re.compile("".join(rf"(?P<{piece}>\d)" if index % 2 else re.escape(piece) for index, piece in enumerate(pieces)))
+
+
+def _bind(bindings, template, net):
+    """bindings with the row and column that net gives template, or None."""
+    if bindings is None:
+        return None
+    match = _pattern(template).fullmatch(net)
+    if not match:
+        return None
+    for key, value in match.groupdict().items():
+        if bindings.get(key, value) != value:
+            return None
+        bindings = bindings | {key: value}
+    return bindings
+
+
+def matches(model, nets):
+    """Every (role, pixel) that a device of this model and these nets fits."""
+    found = set()
+    for role, (_, _, kind, gate, ends) in ROLES.items():
+        if model != kind or len(nets) != (2 if kind == MIM else 4):
+            continue
+        if kind == MIM:
+            start, pair = {}, nets
+        else:
+            start, pair = _bind({}, gate, nets[1]), (nets[0], nets[2])
+        for first, second in (pair, pair[::-1]):
+            bindings = _bind(_bind(start, ends[0], first), ends[1], second)
+            if bindings is None:
+                continue
+            pixel = bindings["r"] + bindings["c"] if {"r", "c"} <= set(bindings) else None
+            found.add((role, pixel))
+    return found
+
+
+def roles(devices):
+    """{instance: (role, pixel)} of a flat tile. A device that fits no role
+    or more than one stops the bench, as does a pixel without one of its
+    roles."""
+    given = {}
+    for instance, (model, nets) in sorted(devices.items()):
+        found = matches(model, nets)
+        described = f"{instance} ({model or 'no model'} on {' '.join(nets)})"
+        if not found:
+            raise ValueError(f"device {described} of the extracted tile fits no role")
+        if len(found) > 1:
+            names = ", ".join(f"{role} of pixel {pixel}" if pixel else role for role, pixel in sorted(found))
+            raise ValueError(f"device {described} of the extracted tile fits more than one role: {names}")
+        given[instance] = found.pop()
+
+    pixels = {pixel for _, pixel in given.values() if pixel}
+    for pixel in sorted(pixels):
+        held = {role for role, where in given.values() if where == pixel}
+        if missing := [role for role in ROLES if role != "dummy" and role not in held]:
+            raise ValueError(f"pixel {pixel} of the extracted tile has no {', '.join(missing)}")
+    return given
+
+
+def schematic_device(role, pixel, instance):
+    """The schematic's device path of a flat device in its role."""
+    block, name = ROLES[role][:2]
+    if block is None:
+        return TILE_INSTANCE, "xdummy", instance
+    return TILE_INSTANCE, f"xp{pixel}", block, name
+
+
+def locate(runs, netlist, deck):
+    """The runs with every flat tile device given its schematic path, once
+    every tile node that the deck names is found among the tile's nets. A
+    run of the schematic has no flat device and needs neither file."""
+    flat = any(device[0] == TILE_INSTANCE and len(device) == 2
+               for _, found in runs.values() for device, _, _ in found.values())
+    if not flat:
+        return runs
+
+    devices, nets = subcircuit(netlist)
+    if missing := sorted(deck_nodes(deck) - nets):
+        raise ValueError(f"{deck} names {', '.join(f'{TILE_INSTANCE}.{node}' for node in missing)}, "
+                         f"which {TILE} in {netlist} does not hold")
+    given = roles(devices)
+
+    located = {}
+    for run, (f, found) in runs.items():
+        moved = {}
+        for name, (device, mechanism, psd) in found.items():
+            if device[0] == TILE_INSTANCE and len(device) == 2:
+                if device[1] not in given:
+                    raise ValueError(f"noise generator {name} belongs to no device of {TILE} in {netlist}")
+                device = schematic_device(*given[device[1]], device[1])
+            moved[name] = (device, mechanism, psd)
+        located[run] = (f, moved)
+    return located
+
+
+# ---------------------------------------------------------------------------
 # integrals
 # ---------------------------------------------------------------------------
 
@@ -243,11 +441,12 @@ def quadrature(rows, key, part):
 
 def write_split(path, rows):
     order = list(PARTS) + ["dark_shot_e"] + sorted({row["part"] for row in rows} - set(PARTS) - {"dark_shot_e"})
-    lines = [f"{'part':22s} {'e- rms':>9s}  {'run':8s} {'mechanism':11s} generator"]
+    lines = [f"{'part':22s} {'e- rms':>9s}  {'run':8s} {'mechanism':11s} {'device':32s} generator"]
     for part in order:
         for row in sorted((row for row in rows if row["part"] == part), key=lambda row: -row["from_1mhz"]):
             if row["from_1mhz"] >= 0.01:
-                lines.append(f"{part:22s} {row['from_1mhz']:9.3f}  {row['run']:8s} {row['mechanism']:11s} {row['generator']}")
+                lines.append(f"{part:22s} {row['from_1mhz']:9.3f}  {row['run']:8s} {row['mechanism']:11s} "
+                             f"{row['device']:32s} {row['generator']}")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -258,6 +457,7 @@ def write_split(path, rows):
 def figures(folder):
     given = bench.parameters(folder / "noise.params")
     runs = {run: generators(folder / f"{run}.dat") for run in ("release", "front", "read")}
+    runs = locate(runs, folder / NETLIST, folder / DECK)
     table = wrdata.read(folder / "admittance.dat", ["frequency", "admittance_re", "admittance_im"])
     transfer = wrdata.read(folder / "transfer.dat", ["frequency", "transfer"])
     same_frequencies(runs["front"][0], table["frequency"], transfer["frequency"])

@@ -251,7 +251,10 @@ def lorentzian(capacitance, corner):
     return 4 * KT * resistance / (1 + (F / corner) ** 2)
 
 
-def write_bench(folder, buffer_flicker):
+def write_bench(folder, buffer_flicker, names=None):
+    """A run folder with made-up tables. names gives other generator names,
+    as those of the flat tile."""
+    name = (names or {}).get
     conductance, admittance = sense_node(C1, TAU)
     (folder / "noise.params").write_text(
         f"sn_release = 2.72\npin_fa = -1.5\nchain_ac = {CHAIN}\nn3_ac = {N3_GAIN}\nc1_ac = {C1}\n")
@@ -260,23 +263,24 @@ def write_bench(folder, buffer_flicker):
     rows = "\n".join(f"{f:.12e} {CHAIN:.12e}" for f in F)
     (folder / "transfer.dat").write_text("frequency transfer\n" + rows + "\n")
 
+    clamp, load, reset = name(CLAMP, CLAMP), name(BUFFER, BUFFER), name(MRST, MRST)
     write_run(folder / "release.dat", {
-        CLAMP:  {"idid": lorentzian(C2, 1e6)},
-        BUFFER: {"idid": np.full_like(F, 1e-12)},
+        clamp: {"idid": lorentzian(C2, 1e6)},
+        load:  {"idid": np.full_like(F, 1e-12)},
     })
     write_run(folder / "front.dat", {
-        MRST:     {"idid": np.full_like(F, 4 * KT * conductance), "ibd": np.full_like(F, 2 * Q * JUNCTION)},
-        MBAR:     {"idid": np.full_like(F, 2 * Q * 1e-15)},
-        BUFFER:   {"idid": np.full_like(F, 1e-30)},
-        "rpin":   {"thermal": np.full_like(F, 1e-40)},
+        reset:            {"idid": np.full_like(F, 4 * KT * conductance), "ibd": np.full_like(F, 2 * Q * JUNCTION)},
+        name(MBAR, MBAR): {"idid": np.full_like(F, 2 * Q * 1e-15)},
+        load:             {"idid": np.full_like(F, 1e-30)},
+        "rpin":           {"thermal": np.full_like(F, 1e-40)},
     })
     write_run(folder / "read.dat", {
-        BUFFER:          {"idid": lorentzian(CB, 1e5) * CHAIN ** 2, "flicker": buffer_flicker},
-        FOLLOWER_DEVICE: {"idid": np.full_like(F, FOLLOWER) / (1 + (F / 1e6) ** 2)},
-        REFERENCE:       {"idid": np.full_like(F, FOLLOWER) / (1 + (F / 1e6) ** 2)},
-        SAMPLE_DEVICE:   {"idid": np.full_like(F, SAMPLE) / (1 + (F / 1e6) ** 2)},
-        MRST:            {"ibd": np.full_like(F, 1e-10)},
-        "rhold00":       {"thermal": np.full_like(F, 1e-15)},
+        load:                                   {"idid": lorentzian(CB, 1e5) * CHAIN ** 2, "flicker": buffer_flicker},
+        name(FOLLOWER_DEVICE, FOLLOWER_DEVICE): {"idid": np.full_like(F, FOLLOWER) / (1 + (F / 1e6) ** 2)},
+        REFERENCE:                              {"idid": np.full_like(F, FOLLOWER) / (1 + (F / 1e6) ** 2)},
+        SAMPLE_DEVICE:                          {"idid": np.full_like(F, SAMPLE) / (1 + (F / 1e6) ** 2)},
+        reset:                                  {"ibd": np.full_like(F, 1e-10)},
+        "rhold00":                              {"thermal": np.full_like(F, 1e-15)},
     })
 
 
@@ -339,4 +343,169 @@ def test_bench_with_a_foreign_generator_fails(tmp_path):
     write_bench(tmp_path, 1e-13 / F)
     write_run(tmp_path / "read.dat", {"n.xtile.xp00.xspare.xm1.nsg13_hv_nmos": {"idid": FLAT}})
     with pytest.raises(ValueError, match="no known block"):
+        noisebench.figures(tmp_path)
+
+
+# extracted tile
+
+TILE = """\
+* rotpix_tile, extracted by Magic
+.subckt rotpix_tile VDD VSS VRST VCLAMP VBAR RST_N0 CLAMP_N0 SEL0 RST_N1 CLAMP_N1 SEL1
++ VBN0 COL0 VBN1 COL1 PD00 PD01 PD10 PD11 SN00 SN01 SN10 SN11
+X7 PD00 VBAR SN00 VSS sg13_hv_nmos ad=0.1p pd=1.34u as=0.1p ps=1.34u w=0.15u l=1u pre_layout=0
+X3 VRST RST_N0 SN00 VDD sg13_hv_pmos w=0.15u l=0.6u
+X12 VSS SN00 VSS VSS sg13_hv_nmos w=1u l=0.6u
+X0 xp00_n2 SN00 VDD VSS sg13_hv_nmos w=1u l=2u
+X5 VSS VBN0 xp00_n2 VSS sg13_hv_nmos w=1u l=8u
+X9 xp00_n2 VSS cap_cmim l=8u w=8u
+X2 xp00_n3 xp00_n2 cap_cmim l=8u w=8u
+X10 xp00_n2 xp00_n3 cap_cmim l=8u w=8u
+X11 xp00_n3 CLAMP_N0 VCLAMP VDD sg13_hv_pmos w=0.3u l=0.8u
+X4 VDD xp00_n3 xp00_xout_source VSS sg13_hv_nmos
++ w=2u l=0.45u
+X8 COL0 SEL0 xp00_xout_source VSS sg13_hv_nmos w=4u l=0.45u
+X6 VSS VSS cap_cmim l=8u w=8u
+Cw0 SN00 VSS 1.5e-15
+Cw1 xp00_n2 xp00_n3 5.6e-15
+.ends rotpix_tile
+
+.subckt rotpix_sh VDD VSS COL SH OUT
+XMSWN COL SH OUT VSS sg13_hv_nmos w=2u l=0.45u
+.ends rotpix_sh
+"""
+
+TILE_ROLES = {
+    "x7":  ("barrier", "00"),
+    "x3":  ("reset switch", "00"),
+    "x12": ("c1", "00"),
+    "x0":  ("buffer follower", "00"),
+    "x5":  ("buffer load", "00"),
+    "x9":  ("cb", "00"),
+    "x2":  ("c2", "00"),
+    "x10": ("c2", "00"),
+    "x11": ("clamp", "00"),
+    "x4":  ("output follower", "00"),
+    "x8":  ("row select", "00"),
+    "x6":  ("dummy", None),
+}
+
+FLAT_NAMES = {
+    MBAR:            "n.xtile.x7.nsg13_hv_nmos",
+    MRST:            "n.xtile.x3.nsg13_hv_pmos",
+    BUFFER:          "n.xtile.x5.nsg13_hv_nmos",
+    CLAMP:           "n.xtile.x11.nsg13_hv_pmos",
+    FOLLOWER_DEVICE: "n.xtile.x4.nsg13_hv_nmos",
+}
+
+FLAT_DECK = """\
+* run at tt, 3.3 V, 27 C
+RHOLD00 xtile.xp00_n3 n300_choke 1G
+noise v(xtile.xp00_n3, xtile.xp00_n2) VPIN dec 20 1m 10g 1
+"""
+
+
+def write_tile(folder, text=TILE, deck=FLAT_DECK):
+    (folder / "cells.spice").write_text(text)
+    (folder / "run.sp").write_text(deck)
+    return folder / "cells.spice"
+
+
+def test_flat_devices_get_their_roles(tmp_path):
+    devices, nets = noisebench.subcircuit(write_tile(tmp_path))
+    assert set(devices) == set(TILE_ROLES)
+    assert devices["x4"] == ("sg13_hv_nmos", ("vdd", "xp00_n3", "xp00_xout_source", "vss"))
+    assert {"sn00", "xp00_n2", "xp00_n3", "pd11"} <= nets and "out" not in nets
+    assert noisebench.roles(devices) == TILE_ROLES
+
+
+@pytest.mark.parametrize("line, found", [
+    ("X1 xp11_n2 VBN1 VSS VSS sg13_hv_nmos",             {("buffer load", "11")}),
+    ("X1 SN10 RST_N1 VRST VDD sg13_hv_pmos",             {("reset switch", "10")}),
+    ("X1 VCLAMP CLAMP_N0 xp01_n3 VDD sg13_hv_pmos",      {("clamp", "01")}),
+    ("X1 xp10_xout_source SEL1 COL0 VSS sg13_hv_nmos",   {("row select", "10")}),
+    ("X1 xp01_n3 VSS cap_cmim",                          {("c2", "01")}),
+    ("X1 VSS VBN0 xp01_n2 VSS sg13_hv_nmos",             set()),
+    ("X1 SN10 RST_N0 VRST VDD sg13_hv_pmos",             set()),
+    ("X1 xp00_n2 SN00 VSS VSS sg13_hv_nmos",             set()),
+    ("X1 SN00 VBAR PD00 VSS sg13_lv_nmos",               set()),
+    ("X1 xp00_n3 xp01_n3 cap_cmim",                      {("c2", "00"), ("c2", "01")}),
+])
+def test_flat_device_fits_roles_by_its_nets(line, found):
+    words = line.lower().split()
+    assert noisebench.matches(words[-1], tuple(words[1:-1])) == found
+
+
+@pytest.mark.parametrize("line", [
+    "X13 xp00_n2 SN00 VSS VSS sg13_hv_nmos w=1u l=2u",
+    "X13 SN00 VBAR PD00 VSS sg13_lv_nmos w=0.15u l=1u",
+    "X13 xp00_n2 VDD cap_cmim l=8u w=8u",
+    "R13 xp00_n3 xp00_n3__1 12.5",
+])
+def test_flat_device_of_no_role_fails(tmp_path, line):
+    devices, _ = noisebench.subcircuit(write_tile(tmp_path, TILE.replace("Cw0", line + "\nCw0")))
+    with pytest.raises(ValueError, match="13 .* fits no role"):
+        noisebench.roles(devices)
+
+
+def test_flat_device_of_two_roles_fails(tmp_path):
+    text = TILE.replace("Cw0", "X13 xp00_n3 xp01_n3 cap_cmim l=8u w=8u\nCw0")
+    devices, _ = noisebench.subcircuit(write_tile(tmp_path, text))
+    with pytest.raises(ValueError, match="more than one role: c2 of pixel 00, c2 of pixel 01"):
+        noisebench.roles(devices)
+
+
+def test_pixel_without_a_role_fails(tmp_path):
+    text = TILE.replace("X11 xp00_n3 CLAMP_N0 VCLAMP VDD sg13_hv_pmos w=0.3u l=0.8u\n", "")
+    devices, _ = noisebench.subcircuit(write_tile(tmp_path, text))
+    with pytest.raises(ValueError, match="pixel 00 .* has no clamp"):
+        noisebench.roles(devices)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(wrdata.WaveformError, match="no such netlist"):
+        noisebench.subcircuit(tmp_path / "cells.spice")
+
+
+def test_netlist_without_the_tile_fails(tmp_path):
+    with pytest.raises(wrdata.WaveformError, match="no subcircuit rotpix_tile"):
+        noisebench.subcircuit(write_tile(tmp_path, TILE.replace("rotpix_tile", "rotpix_pixel")))
+
+
+def test_flat_bench_gives_the_schematic_split(tmp_path):
+    schematic, flat = tmp_path / "schematic", tmp_path / "flat"
+    schematic.mkdir()
+    flat.mkdir()
+    write_bench(schematic, 1e-13 / F)
+    write_bench(flat, 1e-13 / F, FLAT_NAMES)
+    write_tile(flat)
+    write_run(flat / "release.dat", {
+        FLAT_NAMES[CLAMP]:         {"idid": lorentzian(C2, 1e6)},
+        FLAT_NAMES[BUFFER]:        {"idid": np.full_like(F, 1e-12)},
+        "r.xtile.x6.r1":           {"thermal": np.zeros_like(F)},
+    })
+
+    expected, found = noisebench.figures(schematic), noisebench.figures(flat)
+    assert found.pop("dummy_e") == 0
+    assert found == pytest.approx(expected, rel=1e-12)
+    assert "xtile.xp00.xfront.xmrst" in (flat / "split.txt").read_text()
+
+
+def test_flat_bench_without_netlist_fails(tmp_path):
+    write_bench(tmp_path, 1e-13 / F, FLAT_NAMES)
+    (tmp_path / "run.sp").write_text(FLAT_DECK)
+    with pytest.raises(wrdata.WaveformError, match="no such netlist"):
+        noisebench.figures(tmp_path)
+
+
+def test_flat_bench_naming_a_node_off_the_tile_fails(tmp_path):
+    write_bench(tmp_path, 1e-13 / F, FLAT_NAMES)
+    write_tile(tmp_path, deck=FLAT_DECK + "RHOLD01 xtile.xp01.n3 n301_choke 1G\n")
+    with pytest.raises(ValueError, match="xtile.xp01.n3, which rotpix_tile"):
+        noisebench.figures(tmp_path)
+
+
+def test_flat_generator_off_the_netlist_fails(tmp_path):
+    write_bench(tmp_path, 1e-13 / F, FLAT_NAMES | {CLAMP: "n.xtile.x99.nsg13_hv_pmos"})
+    write_tile(tmp_path)
+    with pytest.raises(ValueError, match="x99.* belongs to no device"):
         noisebench.figures(tmp_path)
