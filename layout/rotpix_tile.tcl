@@ -13,7 +13,7 @@ set devices {
     front   XMBAR     nmos   0.15  1     down  VBAR      SN       PD       0.8
     front   XMRST     pmos   0.15  0.6   down  RST_N     SN       VRST     1.2
     cancel  XMCLAMP   pmos   0.3   0.8   down  CLAMP_N   VCLAMP   N3       1.0
-    out     XMFOLLOW  nmos   2     0.45  up    N3        VDD      SOURCE   1.2
+    out     XMFOLLOW  nmos   3.5   0.45  up    N3        VDD      SOURCE   1.2
     out     XMSELECT  nmos   4     0.45  down  SEL       SOURCE   COL      1.0
 }
 
@@ -35,7 +35,7 @@ set columns {
 array set track {
     SEL      0.5    CLAMP_N  1.5    RST_N    2.5    VSS      3.5
     VBAR     4.5    VDD      5.5
-    SN       9.9    N3       10.4   VBN      12.5   VRST     13.5
+    SN       9.9    N3       11.6   VBN      12.5   VRST     13.5
     VCLAMP   14.5   COL      15.5
 }
 array set bus {
