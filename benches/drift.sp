@@ -3,9 +3,8 @@
 * drift.sp  column dark level 10 us and 10 ms after release
 * ---------------------------------------------------------------------------
 * Pixel 00 is reset, released and read twice, 10 us and 10 ms after release,
-* with the photodiode's dark current off. A second front, with its SN held
-* at the level that pixel 00 shows after release, gives the off current of
-* the reset switch from SN into VRST.
+* with the photodiode's dark current off. The currents on SN, device by
+* device, are printed by the front's block bench.
 
 .include rig.sp
 
@@ -30,29 +29,16 @@ RRST1  idle_src  rst_n1   1k
 RCLMP1 idle_src  clamp_n1 1k
 RSEL1  idle_src  sel1     1k
 
-* off current of the reset switch
-XFRONTR vddpix 0 vrst_meas vbar vddpix pd_r sn_r rotpix_front
-XPDR    pd_r 0 rotpix_photodiode iph=0 dark=0
-VAMM    vrst_meas vrst 0
-VSNR    sn_r 0 {vrst}
-
 .csparam tearly = {trel + 13u}
 .csparam tlast  = {tlate + 3u}
-.csparam tsn    = {trel + 10u - 0.1u}
 .csparam tstop  = {tlate + trow + 1u}
 
 .control
-save v(out0) v(sn00)
+save v(out0)
 tran 0.5u $&tstop
 meas tran early_v find v(out0) at=$&tearly
 meas tran late_v  find v(out0) at=$&tlast
-meas tran sn_v    find v(sn00) at=$&tsn
 let dark_mv = abs(late_v - early_v) * 1000
 print dark_mv
-alter VSNR dc = $&sn_v
-save i(VAMM)
-op
-let reset_off_fa = i(VAMM) * 1e15
-print reset_off_fa
 .endc
 .end
