@@ -6,15 +6,16 @@ CONFIG ?= signoff/rotpix.toml
 CORNER ?= tt
 BENCH  ?= column
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 
 .PHONY: column sim budget pytest signoff test clean
 
 # the whole tile and its columns at typical
-column:
+column: layout
 	signoff sim $(CONFIG) column --corner tt
 
 # one bench at one corner
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 budget:
@@ -23,10 +24,52 @@ budget:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# the models configuration simulates the extracted tile, so both need the GDS
+signoff: layout
+	signoff run signoff/rotpix.toml
+	signoff run signoff/rotpix_tile.toml
 
 test: pytest signoff
 
 clean:
 	rm -rf build
+
+# ---- drawn tile ------------------------------------------------------------
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+layout: build/layout/rotpix_tile.gds
+
+# Magic ends with status 0 even when the script fails, so the GDS is
+# removed first and must exist afterwards.
+build/layout/rotpix_tile.gds: layout/rotpix_tile.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rotpix_tile.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) layout/rotpix_tile_png.py build/layout/rotpix_tile.gds doc/rotpix_tile.png
+
+# ---- lag and crossings -----------------------------------------------------
+CROSSINGS       ?= benches/crossings.toml
+LAG_CORNERS     ?= tt ff_3v6_70c
+BLOCK_BENCHES   ?= blk_front blk_buffer blk_cancel blk_out blk_colbias blk_sh
+BLOCK_CROSSINGS ?= ss_3v0_0c,ff_3v0_70c,ss_3v0_0c_bcs,ff_3v6_70c_wcs
+
+.PHONY: lag crossings
+
+# light steps and ghost of one pixel, run by no row
+lag:
+	for corner in $(LAG_CORNERS); do \
+	    signoff sim $(CONFIG) lag --corner $$corner -j 1 --out build/lag/$$corner || exit 1; \
+	done
+
+# Both runs go ahead when one fails, so that every crossing is recorded.
+crossings:
+	status=0; \
+	signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner $(BLOCK_CROSSINGS) -j 2 --out build/crossings/blocks || status=1; \
+	signoff sim $(CROSSINGS) drift noise --corner ff_3v0_70c -j 2 --out build/crossings/drift_noise || status=1; \
+	exit $$status
