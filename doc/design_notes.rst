@@ -65,7 +65,8 @@ stands (section 6) gives 9.8 e- at tt and 27.3 e- at ff_3v6_70c for this
 part. The reset noise limit of 15 e-
 is therefore not met with these devices; it stays on signoff/pending. Ways
 forward are a smaller drain on SN (drawn, not the default junction
-geometry) and a lower reverse bias on it.
+geometry) and a lower reverse bias on it. Section 11 gives the front end
+that replaced this one.
 
 5. Buffer current
 =================
@@ -98,7 +99,8 @@ A pinned SN passes noise at every frequency, and the first figures (51 e-
 at tt) were dominated by the channel resistance of the MOS capacitor, whose
 noise only moves charge within SN at gigahertz. The current noise is
 therefore weighted by the SN-to-OUT transfer from an AC run of the same
-deck, which brings the front-end part to 9.8 e- at tt.
+deck, which brings the front-end part to 9.8 e- at tt. Section 13 gives the
+bench as it now stands.
 
 7. Buffer thermal noise counted twice
 =====================================
@@ -155,3 +157,183 @@ The column bench's comparison of its two runs also relied on the second
 transient having run. The post now checks that SN01 took the injected
 charge in the first run and not in the reference (9.8 mV at tt), and
 fails otherwise.
+
+11. Sense-node junctions
+========================
+
+The first cut's dark shot noise was set by the gross junction current on
+SN, both directions added: about 17 fA at ff_3v6_70c, 27 e- over 10 ms. The
+PMOS capacitor that offset the barrier drain's leakage added its own p+
+junctions to SN (23 fA into SN from its n-well at ff, 70 C, SN at 2.7 V, DC
+point of the device alone).
+
+Fix: C1 is now set by the gate of an NMOS whose source, drain and body are
+on VSS, so it adds no junction to SN. The barrier is 0.15 um wide, VRST is
+a fixed 2.7 V at every corner (the barrier drain leaks 4.4 fA at 2.7 V and
+ff, 70 C, against 7.2 fA at 3.3 V), and the reset switch's n-well stays at
+VDD. Both remaining junctions leak mostly along the gate edge, so they are
+at their minimum width already: the reset switch's drain carries 4.9 fA
+into SN at 0.9 V of reverse bias and still 4.2 fA with its drain perimeter
+cut from 0.98 to 0.4 um (DC points of single devices, ff, 70 C).
+
+The drawn drains are larger than the schematic's default geometry (0.1005
+um2 and 1.34 um of perimeter against 0.051 um2 and 0.98 um), because the
+contact needs a wider diffusion than a 0.15 um channel. On the extracted
+tile the noise bench gives dark_shot_e of 8.2 e- at tt, 6.1 e- at
+ss_3v0_0c and 24.1 e- at ff_3v6_70c, against 21.8 e- on the schematic at
+ff_3v6_70c and an aim of 19 e- (6 fA). The aim is not met. This figure is
+not part of the reset-noise row, and enters the dynamic range of the model.
+
+12. Off clamp
+=============
+
+With VCLAMP at VDD the off clamp had no gate drive and carried about 1 pA
+into N3 at ff_3v6_70c, so a dark N3 relaxed toward the clamp level with a
+time constant of about 12 ms. VCLAMP is now a pin held 200 mV below VDD
+(benches/rig.sp).
+
+The column bench puts pixel 00 at 1/20 of full scale over 10 ms, where a
+leak off N3 would pull its gain out of the 12 to 18 uV/e- window, and
+prints N3's time constant from the saturated pixel 11, whose N2 rests at
+its floor for the last 7 ms of frame 2 while N3 sits far below the clamp
+level. On the extracted tile the time constant is 15.8 s at tt, 173 s at
+ss_3v0_0c and 19.6 s at ff_3v6_70c, and pixel 00 reads 15.2, 14.8 and 14.3
+uV/e- (``signoff run signoff/rotpix.toml``). At ff_3v6_70c N3 rises toward
+the clamp level, while at tt and ss_3v0_0c it falls slowly, away from it.
+Pixel 00 reads 4 % below the brighter pixels at ff_3v6_70c because the net
+junction current on SN flows against its small photocurrent.
+
+13. Noise bench by mechanism
+============================
+
+The first cut's reset noise held the shot noise of the SN junctions and
+filed the column reference's noise as buffer noise. The post now sorts
+every generator by its block and by PSP's mechanism suffix. Channel noise
+of the off reset switch and of the clamp is reset noise and counts in the
+kT/C2 part. Junction currents on SN are dark current and are printed apart
+as ``dark_shot_e``. The column reference and load mirror count once in the
+follower part. Bench resistors (holds, pins, idle row lines) are printed
+apart by name and stay out of every part.
+
+Every operating point now converges without ngspice's transient
+fallback. The transient that finds SN after the kick runs on into the read
+state, and its levels become nodesets. Pixel 01's SN is pinned at its own
+level on the tile net sn01. N3 is held for the operating point through
+1 GOhm in series with a 1e22 H choke, which is open in the .noise and AC
+runs, so N3 floats there on the clamp alone. A plain 1 TOhm hold left
+Newton without a solution at ff_3v6_70c.
+
+On the extracted tile the post maps the flat, renumbered devices to their
+blocks by their terminals and model. For the same circuit the flat and the
+hierarchical paths give the same split.
+
+14. Reset noise on the extracted tile
+=====================================
+
+With the bookkeeping of section 13 the schematic gave 11.4 e- at
+ff_3v6_70c, referred with a conversion gain of 16.6 uV/e- because the
+estimated 1 fF of SN wiring had been removed. The drawn SN carries 2.2 fF
+of wiring, and with C1 recentred for it (section 15) the same circuit gave
+12.0 e- at ff_3v6_70c on the extraction, with the output follower's 1/f
+noise (4.8 e-), the buffer's channel noise (5.6 and 5.3 e-) and the column
+reference (2.9 e-) leading.
+
+Fix: C2 and CB are four 9 x 9 um units each (about 0.51 pF), the column
+reference and load are at half their transconductance (W/L 1 and 2 at 2 and
+4 uA), and the output follower has 1.6 um2 (section 17). The noise bench on
+the extracted tile gives 10.2, 9.4 and 11.5 e- at tt, ss_3v0_0c and
+ff_3v6_70c (``signoff run signoff/rotpix.toml``), under the stretch limit of
+12 e- at every corner.
+
+15. Conversion gain on the extracted tile
+=========================================
+
+The first extraction read 13.6 uV/e- at tt (gain bench), because SN carries
+2.2 fF of drawn wiring against the 1 fF estimate. The C1 gate capacitor was
+shortened from 0.75 to 0.6 um, which gives 14.8 to 14.95 uV/e- over the
+three corners on the extraction.
+
+16. Column line beside VBN
+==========================
+
+The first extraction settled to 0.27 % at ff_3v6_70c, 0.26 % of it in the
+case with equal levels on both rows. The drawn COL bus ran beside the VBN
+bus with 12.6 fF between them, so every read moved VBN by about 6 mV
+through its 5.4 pF, and every buffer of the column drifted for tens of
+microseconds after it. COL now runs between the VDD and VSS buses, and the
+coupling to VBN is under 0.5 fF.
+
+The reordered buses first left the dummy capacitor columns floating,
+because the VSS bar that ties their plates started at the VSS bus. LVS
+cannot see a floating dummy. It was found by reading the extraction's net
+names (net_n0_* nets coupling to COL and VBN), and the bar now starts at
+whichever of the two lies further out.
+
+17. Output follower
+===================
+
+The select kick is the output follower's channel charge, taken from N3 when
+the row is selected and returned by the buffer through CB. At a fixed gate
+area the charge grows with L, and at a fixed L with the root of W.
+
+The runs below give each size tried.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N7 (W/L, um)
+     - settling at ff_3v6_70c
+     - dark sigma at ff_3v6_70c
+   * - 1.2/1.25 (first cut)
+     - 0.110 % (schematic)
+     - 7.9 mV (schematic)
+   * - 3/0.5
+     - 0.084 % (schematic)
+     - 4.4 mV (schematic)
+   * - 2/0.45
+     - 0.067 % (schematic), 0.060 % (extracted)
+     - 5.8 mV (schematic), 11.1 mV (extracted)
+   * - 3.5/0.45
+     - 0.069 % (extracted)
+     - 5.9 mV (extracted)
+
+The 2/0.45 um follower read 11.1 mV of dark sigma on the extraction against
+5.8 mV on the schematic. With the follower's own mismatch switched off the
+same 30 samples gave 2.2 mV, so the follower's threshold draw made
+the difference. Its expected share is 7.3 mV (120 identical followers in
+one deck over seeds 1 to 30, kit mismatch model at ff, 70 C), but the sigma
+of 30 fixed seeds at one position in the netlist ranged from 5.4 to 10.3
+mV over those 120 positions. A 30-sample sigma is therefore known to about
+15 % at best, and the follower is now sized for an expected share near 5.5
+mV.
+
+The taller follower's via to the N3 track came within 0.12 um of its own
+Metal2 straps (M2.b), and the N3 track moved up from 10.4 to 11.6 um.
+
+18. Drawn tile, DRC
+===================
+
+With 9 um capacitor plates the MIM columns kept their offset from the
+mirror axis that suited 8 um plates, and the C2 top plates came within the
+TopMetal1 spacing of the VSS shield on the axis (TM1.b). The offset now
+scales with the plate width. The planted layout fault
+(``tests/faults/mim_column_offset.patch``) restores the fixed offset, and
+DRC catches it.
+
+19. Buffer bias after the column mirror change
+==============================================
+
+Halving the reference's W/L raised its gate voltage, so XMDIVIDE ran higher
+still and the pixel loads drew about 11.4 nA (37.6 nW per pixel, power
+bench at tt). XMPOUT is now 8.5 um long, which gives 30.7 nW.
+
+20. Drift bench on the extracted tile
+=====================================
+
+The drift bench also built a stand-alone front to print the reset switch's
+off current. Once the tile is listed with its layout no schematic front is
+supplied, and the deck failed with an unknown subcircuit. The deck now
+reads the tile alone, and the currents on SN are printed by the front's
+block bench. Its figure is 0.022 mV at ff_3v6_70c, which signoff took for
+a number without its unit prefix, so the bench declares it as printed in
+mV.
