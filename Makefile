@@ -62,13 +62,13 @@ BLOCK_CROSSINGS ?= ss_3v0_0c,ff_3v0_70c,ss_3v0_0c_bcs,ff_3v6_70c_wcs
 .PHONY: lag crossings
 
 # light steps and ghost of one pixel, run by no row
-lag:
+lag: layout
 	for corner in $(LAG_CORNERS); do \
 	    signoff sim $(CONFIG) lag --corner $$corner -j 1 --out build/lag/$$corner || exit 1; \
 	done
 
 # Both runs go ahead when one fails, so that every crossing is recorded.
-crossings:
+crossings: layout
 	status=0; \
 	signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner $(BLOCK_CROSSINGS) -j 2 --out build/crossings/blocks || status=1; \
 	signoff sim $(CROSSINGS) drift noise --corner ff_3v0_70c -j 2 --out build/crossings/drift_noise || status=1; \

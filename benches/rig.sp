@@ -27,7 +27,8 @@ VDD   vdd    0 {vdd}
 VPIX  vddpix 0 {vdd}
 VRST  vrst   0 {vrst}
 VCLAMP vclamp 0 {vclamp}
-VBAR  vbar   0 {vbar}
+VBAR  vbar_src 0 {vbar}
+RBAR  vbar_src vbar 1k
 IREF0 vdd iref0 DC {iref}
 IREF1 vdd iref1 DC {iref}
 

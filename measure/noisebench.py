@@ -61,9 +61,10 @@ COLUMN_LOAD = {"xmref", "xmload"}
 VBN_BRANCH = {"xmdivide", "xmpdiode", "xmpout", "xmbias", "xcvbn1", "xcvbn2", "xcvbn3", "xcvbn4"}
 
 # bench resistors, left out of every part: pins and holds sit on floating
-# nodes, while the idle row's lines reach the column as the follower does
+# nodes, while the idle row's lines and the barrier level's source reach
+# the pixel as the lines of a sensor would
 HOLDS = {"rpin", "rpin01", "rpd00", "rpd01", "rpd10", "rpd11", "rhold00", "rhold01"}
-LINES = {"rrst1", "rclmp1", "rsel1"}
+LINES = {"rrst1", "rclmp1", "rsel1", "rbar"}
 BENCH = HOLDS | LINES
 
 # the pixel whose SN is read through the pin

@@ -10,9 +10,9 @@ rotpix_buffer block testbench
 * ---------------------------------------------------------------------------
 * Levels and timing
 * ---------------------------------------------------------------------------
-.param vrst     = {vdd - 0.3}
-.param vclamp   = {vdd - 0.15}
-.param snbottom = 1.6
+.param vrst     = 2.7
+.param vclamp   = {vdd - 0.2}
+.param snbottom = 1.5
 .param iref     = 2u
 .param vcolumn  = 1.5
 .param vcolread = 1.2
@@ -102,8 +102,8 @@ save v(SND) v(N2D) i(VPIX) v(VBN) v(N2C) v(N2R) v(N2S)
 * ---------------------------------------------------------------------------
 * Transfer and bias current
 * ---------------------------------------------------------------------------
-* SN is swept from 1.6 V up to VRST in 5 mV steps. The gain is the local
-* slope, read at the top (VRST), at 2.4 V and at the bottom (1.6 V).
+* SN is swept from 1.5 V up to VRST in 5 mV steps. The gain is the local
+* slope, read at the top (VRST), at 2.4 V and at the bottom (1.5 V).
 dc VSND $&sn_bottom $&vrst_level 0.005
 let gain = deriv(v(N2D))
 let ibias = -i(VPIX)

@@ -3,12 +3,13 @@ rotpix_colbias block testbench
 * colbias.sp  column load, pixel bias and VBN recovery
 * ---------------------------------------------------------------------------
 .include ../../cells/rotpix_colbias.sp
+.include ../../cells/rotpix_buffer.sp
 
 * ---------------------------------------------------------------------------
 * Levels and timing
 * ---------------------------------------------------------------------------
 .param iref    = 2u
-.param vn2     = 1.5
+.param vrst    = 2.7
 .param vhigh   = 1.8
 .param vlow    = 0.8
 .param tfall   = 20u
@@ -36,13 +37,14 @@ CWIRE  COL     0   0.5p
 * ---------------------------------------------------------------------------
 XBIAS VDD 0 IREF COL VBN rotpix_colbias
 
-* pixel loads of both rows
-* Each is the buffer's load transistor with its N2 held at 1.5 V, so its
-* drain current is the pixel bias.
-XLOAD0 n2_row0 VBN 0 0 sg13_hv_nmos w=0.5u l=4u
-XLOAD1 n2_row1 VBN 0 0 sg13_hv_nmos w=0.5u l=4u
-VN2R0  n2_row0 0 {vn2}
-VN2R1  n2_row1 0 {vn2}
+* pixel buffers of both rows
+* Each buffer has a supply of its own and its SN at VRST, so that supply
+* carries the pixel bias alone.
+VSN      SN      0 {vrst}
+VPIX0    vddpix0 0 {vdd}
+VPIX1    vddpix1 0 {vdd}
+XBUFFER0 vddpix0 0 SN VBN N2R0 rotpix_buffer
+XBUFFER1 vddpix1 0 SN VBN N2R1 rotpix_buffer
 
 .csparam iref  = {iref}
 .csparam tfall = {tfall}
@@ -58,7 +60,7 @@ set sentinel = -1e30
 * Column current against column level
 * ---------------------------------------------------------------------------
 * The 1 kOhm feed drops about 4 mV, so every level is read at COL itself.
-save v(COL) i(VCOL) i(VN2R0) i(VN2R1)
+save v(COL) i(VCOL) i(VPIX0) i(VPIX1)
 dc VCOL 0.28 2.52 0.005
 let icol_ua = -i(VCOL) * 1e6
 
@@ -93,8 +95,8 @@ let col_rout_mohm    = 0.8 / (icol_2v0_ua - icol_1v2_ua)
 let col_ratio        = icol_1v2_ua / (iref * 1e6)
 
 * pixel loads
-let load_row0_na = -i(VN2R0)[0] * 1e9
-let load_row1_na = -i(VN2R1)[0] * 1e9
+let load_row0_na = -i(VPIX0)[0] * 1e9
+let load_row1_na = -i(VPIX1)[0] * 1e9
 
 compose measured values icol_0v3_ua icol_0v5_ua icol_0v8_ua icol_1v2_ua
 + icol_1v6_ua icol_2v0_ua icol_2v5_ua col_knee_v
@@ -112,9 +114,9 @@ print load_row0_na load_row1_na
 * VBN has a time constant of microseconds, so the idle state is taken
 * just before the first step and the final state of each step 40 us after
 * it, never from the operating point.
-save v(VBN) i(VDD) i(VN2R0)
+save v(VBN) i(VDD) i(VPIX0)
 tran 5n $&tstop 0 20n
-let iload_na = -i(VN2R0) * 1e9
+let iload_na = -i(VPIX0) * 1e9
 let idd_ua   = -i(VDD) * 1e6
 
 let tfall_settled = tfall + 2u

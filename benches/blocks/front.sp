@@ -10,7 +10,7 @@ rotpix_front block testbench
 * ---------------------------------------------------------------------------
 * Levels and timing
 * ---------------------------------------------------------------------------
-.param vrst     = {vdd - 0.3}
+.param vrst     = 2.7
 .param vbar     = 1.4
 .param iref     = 2u
 .param vcolumn  = 1.5
@@ -98,6 +98,13 @@ XFRONTL VDD 0 VRSTL VBAR RST_OFF PDL SNL rotpix_front
 XPDA PDA 0 rotpix_photodiode iph=0 dark=0
 XPDB PDB 0 rotpix_photodiode iph=0 dark=0
 XPDL PDL 0 rotpix_photodiode iph=0 dark=0
+
+* SN held at its level after the kick, for the split of its current
+VSNH     SNH   0    {vrst}
+VAMMH    VRSTH VRST 0
+XFRONTH  VDD 0 VRSTH VBAR RST_OFF PDH SNH rotpix_front
+XPDH     PDH 0 rotpix_photodiode iph=0 dark=0
+XBUFFERH VDD 0 SNH VBN N2H rotpix_buffer
 
 .csparam vrst_level = {vrst}
 .csparam charge     = {icharge * (tlength + tedge)}
@@ -226,6 +233,35 @@ print pd_dark_v pd_1pa_v pd_10pa_v pd_decade_mv pd_follow sn_10pa_late_v
 print rate_dark_mv_per_ms rate_1pa_mv_per_ms rate_10pa_mv_per_ms
 print isn_dark_fa isn_1pa_fa isn_10pa_fa transfer_1pa transfer_10pa
 print measure_failures
+
+* ---------------------------------------------------------------------------
+* Current on SN after the kick
+* ---------------------------------------------------------------------------
+* Positive currents leave SN. PSP reports each junction current but not
+* its 1e-15 S from drain to source, so the barrier's channel is taken as
+* PD's own junction current (equal at DC), and the reset switch's channel
+* as the rest of the held node's current, checked from its VRST side.
+* PSP reports a PMOS's currents with the NMOS sign.
+set sn_kicked = "$&sn_released"
+alter VSNH dc = $sn_kicked
+save i(VSNH) i(VAMMH)
+op
+let sn_held_v          = $sn_kicked
+let isn_net_fa         = -i(VSNH) * 1e15
+let sn_bar_junction_fa = @n.xfronth.xmbar.nsg13_hv_nmos[idb] * 1e15
+let sn_bar_channel_fa  = @n.xfronth.xmbar.nsg13_hv_nmos[isb] * 1e15
+let sn_rst_junction_fa = -@n.xfronth.xmrst.nsg13_hv_pmos[idb] * 1e15
+let sn_gate_fa         = (@n.xfronth.xmcap.nsg13_hv_nmos[ige] + @n.xbufferh.xmfollow.nsg13_hv_nmos[ige]) * 1e15
+let sn_rst_channel_fa  = isn_net_fa - sn_bar_junction_fa - sn_bar_channel_fa - sn_rst_junction_fa - sn_gate_fa
+let rst_channel_fa     = i(VAMMH) * 1e15 - @n.xfronth.xmrst.nsg13_hv_pmos[isb] * 1e15
+let isn_gross_fa       = abs(sn_bar_junction_fa) + abs(sn_bar_channel_fa) + abs(sn_rst_junction_fa)
++                      + abs(sn_rst_channel_fa) + abs(sn_gate_fa)
+let sn_split_error_fa  = sn_rst_channel_fa - rst_channel_fa
+let split_failures     = abs(sn_split_error_fa) gt (0.05 + 0.05 * isn_gross_fa)
+
+print sn_held_v isn_net_fa isn_gross_fa
+print sn_bar_junction_fa sn_bar_channel_fa sn_rst_junction_fa sn_rst_channel_fa sn_gate_fa
+print sn_split_error_fa split_failures
 .endc
 
 .end

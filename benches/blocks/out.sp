@@ -8,8 +8,9 @@ rotpix_out block testbench
 * ---------------------------------------------------------------------------
 * Levels and timing
 * ---------------------------------------------------------------------------
-.param vclamp  = {vdd - 0.15}
-.param n2dark  = {vdd - 1.2}
+.param vrst    = 2.7
+.param vclamp  = {vdd - 0.2}
+.param n2dark  = {vrst - 0.9}
 .param n2swing = 1.0
 .param tramp   = {n2swing / 24e3}
 .param trelease = 5u
@@ -57,8 +58,8 @@ XCANCELB VDD N2B N3B VCLAMP CLAMP_N rotpix_cancel
 ICOL COL 0 {icolumn}
 CCOL COL 0 2.5p
 
-* static transfer, selected, N3 swept below VDD
-VTOP  n3_top 0 {vdd}
+* static transfer, selected, N3 swept below VCLAMP
+VTOP  n3_top 0 {vclamp}
 VOFF  N3T n3_top 0
 XOUTT VDD 0 N3T VDD COLT rotpix_out
 ICOLT COLT 0 {icolumn}
@@ -70,7 +71,7 @@ ICOLT COLT 0 {icolumn}
 * ---------------------------------------------------------------------------
 * Transfer and linearity
 * ---------------------------------------------------------------------------
-* N3 runs from VDD down by 1.2 V in 10 mV steps. The fit covers the top
+* N3 runs from VCLAMP down by 1.2 V in 10 mV steps. The fit covers the top
 * 1.0 V (points 20 to 120), which holds the dark end where the select
 * switch leaves triode first.
 dc VOFF -1.2 0 0.01
