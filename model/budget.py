@@ -2,8 +2,10 @@
 # budget.py  error budget of the rotpix pixel and column
 # ---------------------------------------------------------------------------
 """Sizes C1, C2, CB, C_SH and the pixel and column currents from the
-specification's limits, and splits the read noise into its parts, in e- rms
-referred to C1 at each corner's temperature."""
+specification's limits, and splits the read noise into its five parts, in
+e- rms referred to C1 at each corner's temperature. The shot noise of the
+junction currents on SN is dark current: it is printed apart and enters
+the dynamic range, not the read noise."""
 
 import math
 import sys
@@ -36,27 +38,28 @@ N3_PARASITIC = 12e-15              # clamp drain, N7 gate, wire
 # bench photodiode: 25 um2, 190 pA/cm2 at 25 C, doubling every 8 C
 DARK_DENSITY, PD_AREA_CM2 = 190e-12, 25e-8
 
-# chosen values
-C2_SIDE = 16e-6
-CB_SIDE = 16e-6
+# chosen values: C2 and CB are each four square cap_cmim units
+UNITS = 4
+C2_SIDE = 9e-6
+CB_SIDE = 9e-6
 C_SH = 2e-12
 COLUMN_LOAD = 2.5e-12              # sample-and-hold plus 0.5 pF of wire
 FOLLOWER_NOISE_N3 = 66e-6          # V rms at N3, output follower thermal and 1/f
 BUFFER_FLICKER_N2 = 40e-6          # V rms at N2, differenced over 10 ms
 SELECT_KICK_N3 = 4e-3              # V, N3 step when N7 is selected
 
-# Leakage on C1 with SN at the reset level plus the turn-off kick, from the
-# kit's junction and channel models (bench blk_front). "shot" adds both
+# Current on SN at the reset level plus the turn-off kick, from the kit's
+# junction and channel models (bench blk_front). "shot" adds both
 # directions, which both make noise; "net" is what moves SN.
 CORNERS = {
-    "tt":         {"vdd": 3.3, "temp": 27.0, "cap": "typ", "shot": 2.3e-15, "net": 2.3e-15},
-    "ss_3v0_0c":  {"vdd": 3.0, "temp": 0.0,  "cap": "wcs", "shot": 1.0e-15, "net": 1.0e-15},
-    "ff_3v6_70c": {"vdd": 3.6, "temp": 70.0, "cap": "bcs", "shot": 17e-15,  "net": 1.9e-15},
+    "tt":         {"vdd": 3.3, "temp": 27.0, "cap": "typ", "shot": 1.29e-15, "net": 1.20e-15},
+    "ss_3v0_0c":  {"vdd": 3.0, "temp": 0.0,  "cap": "wcs", "shot": 0.77e-15, "net": 0.76e-15},
+    "ff_3v6_70c": {"vdd": 3.6, "temp": 70.0, "cap": "bcs", "shot": 9.18e-15, "net": 0.58e-15},
 }
 
 
-def cmim(side, corner="typ"):
-    return CMIM_CORNER[corner] * (CMIM_AREA * (side * 1e6) ** 2 + CMIM_EDGE * 4 * side)
+def cmim(side, corner="typ", units=UNITS):
+    return units * CMIM_CORNER[corner] * (CMIM_AREA * (side * 1e6) ** 2 + CMIM_EDGE * 4 * side)
 
 
 def chain_gain(c2):
@@ -110,14 +113,18 @@ def noise_parts(corner):
         "buffer 1/f": BUFFER_FLICKER_N2 / gain_n2,
         "output follower": FOLLOWER_NOISE_N3 / gain_n3,
         "column sample": math.sqrt(kt / (C_SH * CMIM_CORNER[cap])) / gain_out,
-        "front-end leakage": math.sqrt(corner["shot"] * INTEGRATION / Q),
     }, gain_out
+
+
+def dark_shot(corner):
+    """Shot noise of the SN junctions over the integration, e- rms."""
+    return math.sqrt(corner["shot"] * INTEGRATION / Q)
 
 
 def dynamic_range(corner):
     parts, gain_out = noise_parts(corner)
     read = math.sqrt(sum(value ** 2 for value in parts.values()))
-    dark = (dark_current(corner["temp"]) + corner["shot"]) * INTEGRATION / Q
+    dark = dark_current(corner["temp"]) * INTEGRATION / Q + dark_shot(corner) ** 2
     return 20 * math.log10(LINEAR_SWING / gain_out / math.sqrt(read ** 2 + dark))
 
 
@@ -127,7 +134,7 @@ def main():
     current, least = buffer_current()
     print("Sizes (typical)")
     print(f"  {'C1':<28}{c1 * 1e15:8.2f} fF")
-    print(f"  {'C2, CB':<28}{c2 * 1e15:8.1f} fF  ({C2_SIDE * 1e6:.0f} x {C2_SIDE * 1e6:.0f} um cap_cmim)")
+    print(f"  {'C2, CB':<28}{c2 * 1e15:8.1f} fF  ({UNITS} units of {C2_SIDE * 1e6:.0f} x {C2_SIDE * 1e6:.0f} um cap_cmim)")
     print(f"  {'C_SH':<28}{C_SH * 1e12:8.2f} pF")
     print(f"  {'chain gain':<28}{chain_gain(c2):8.3f}")
     print(f"  {'conversion gain':<28}{Q / c1 * chain_gain(c2) * 1e6:8.2f} uV/e-")
@@ -146,6 +153,7 @@ def main():
         print(f"  {part:<20}" + "".join(f"{columns[name][part]:12.2f}" for name in CORNERS))
     totals = {name: math.sqrt(sum(v ** 2 for v in parts.values())) for name, parts in columns.items()}
     print(f"  {'total':<20}" + "".join(f"{totals[name]:12.2f}" for name in CORNERS))
+    print(f"  {'SN dark shot, apart':<20}" + "".join(f"{dark_shot(corner):12.2f}" for corner in CORNERS.values()))
     print(f"  {'dynamic range, dB':<20}" + "".join(f"{dynamic_range(corner):12.1f}" for corner in CORNERS.values()))
 
     worst = max(totals.values())
