@@ -337,3 +337,129 @@ reads the tile alone, and the currents on SN are printed by the front's
 block bench. Its figure is 0.022 mV at ff_3v6_70c, which signoff took for
 a number without its unit prefix, so the bench declares it as printed in
 mV.
+
+21. Lag and ghost
+=================
+
+The barrier runs in weak inversion at DC, so PD must move by n UT ln(I2/I1)
+before a new light level reaches SN. ``make lag`` runs three 10 ms frames on
+the extracted tile for each of three cases, with pixel 10 at the level after
+the step from the operating point as the steady reference. The table gives
+the signal of the stepped pixel as a share of the steady one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case (``make lag``)
+     - tt
+     - ff_3v6_70c
+   * - dark to 1/4 of full scale, first frame
+     - 0.71 %
+     - 34.6 %
+   * - dark to 1/4 of full scale, second frame
+     - 0.80 %
+     - 98.7 %
+   * - 1/4 to 3/4 of full scale, first frame
+     - 95.5 %
+     - 94.9 %
+   * - 1/4 to 3/4 of full scale, second frame
+     - 99.99 %
+     - 99.99 %
+   * - ghost after a full-scale frame, first dark frame
+     - 84.9 mV (5,720 e-)
+     - 91.0 mV (6,210 e-)
+   * - ghost after a full-scale frame, second dark frame
+     - 16.5 mV (1,110 e-)
+     - 17.3 mV (1,180 e-)
+
+After a long dark PD floats to 2.15 V at tt and 1.21 V at ff_3v6_70c. At tt
+it then falls about 0.21 V in each frame of quarter-scale light and is still
+0.8 V above its lit level after two frames, so the signal appears after
+about six frames. At ff_3v6_70c the dark current holds PD near its lit
+level and the second frame is right. A step between two lit levels loses
+5 % of the step in its first frame. A full-scale frame leaves PD 0.88 V
+(tt) below its dark level, and its refill through the barrier is the ghost.
+After four times full scale the first dark frame holds 10,100 e- at tt and
+11,400 e- at ff_3v6_70c.
+
+A barrier reset by fill and spill (VBAR pulsed to 1.8 V for 1 us in every
+reset, a bench option of the lag deck) cut the first ghost to 1.4 mV at tt
+and 1.8 mV at ff_3v6_70c and the missing share of a lit step to 0.6 %. It
+cannot pull a dark PD down, so the step from dark still read 2.6 % and
+63.5 % in its first frame. It also took 73 % (tt) and 59 % (ff_3v6_70c) of
+a quarter-scale signal in every frame, and adds PD's soft-reset noise
+(about 40 e- by the architecture's estimate, not simulated, because devices
+are silent in transient). It is therefore not adopted. These fill-and-spill
+figures come from the lag deck as it stood before its phases moved to
+benches/phases.sp, which also resets each row right after its read.
+
+22. Crossings
+=============
+
+``make crossings`` ran every block bench at ss_3v0_0c, at ff with 3.0 V
+and 70 C, at ss with bcs passives and at ff with wcs passives, and the
+drift and noise benches at ff, 3.0 V, 70 C. Nothing broke. The table gives
+the figures that move most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_3v0_0c
+     - ff, 3.0 V, 70 C
+     - ss, bcs
+     - ff, wcs
+   * - gross SN current (blk_front)
+     - 0.77 fA
+     - 6.56 fA
+     - 0.75 fA
+     - 9.18 fA
+   * - buffer time constant after release (blk_buffer)
+     - 1.58 us
+     - 1.73 us
+     - 1.30 us
+     - 2.03 us
+   * - N3 step on select, bright (blk_out)
+     - 2.98 mV
+     - 3.70 mV
+     - 3.62 mV
+     - 2.95 mV
+   * - S/H settling to 0.1 % (blk_sh)
+     - 176 ns
+     - 145 ns
+     - 147 ns
+     - 165 ns
+
+At ff, 3.0 V, 70 C the drift bench reads 2.89 mV and the noise bench
+12.7 e-, with 6.7 e- in the kT/C2 part from the off reset switch's channel
+(SN time constant 0.35 s). Both cases are kept as rows of
+``signoff/rotpix.toml`` (dark_drift_3v0 and reset_noise_3v0), so CI holds
+them. The noise row has 15 % of margin there, and misses the stretch of
+12 e-.
+
+The first crossings run failed the drift bench with an unknown subcircuit,
+because the tile had just been listed with its layout (section 20).
+
+23. Resolution of the 10 ms benches
+===================================
+
+The cancel block bench's dark drift over 10 ms at tt read -1.02, +0.06,
+-0.42, +0.005 and +0.80 mV with maximum steps of 1, 0.5, 0.2, 0.1 and
+0.05 us, and an abstol of 1e-16 made the run diverge. Differences under
+about 1 mV over a whole 10 ms integration are therefore numerical, with
+the project's options (gear, reltol 1e-4). The drift row's 0.022 mV at
+ff_3v6_70c stands for "under 1 mV": the net SN current of 0.58 fA from
+blk_front moves the column by about 0.5 mV. The limits of the column bench
+(2 mV and 5 mV) and of the drift row (5 mV) stay above this resolution.
+
+24. Dynamic range at ff_3v6_70c
+===============================
+
+The dynamic range is a row of the model, which is not built yet, but the
+figures of this run already bound it. At ff_3v6_70c the linear swing is
+1.085 V at 14.8 uV/e- (73,300 e-), the read noise 11.5 e-, the SN junctions'
+shot noise 24.1 e- and the photodiode's 2.3 fA 12.0 e- over 10 ms. Added in
+quadrature that is 29.3 e-, or 68.0 dB against 69 dB. ``make budget``
+gives the same picture. The reset switch's drain (18.0 e-) and the
+barrier's drain (16.0 e-) lead, both at their minimum width, so the levers
+left are the swing and the junction bias.

@@ -106,3 +106,121 @@ done.
      - shortest integration raised to 75 row times (300 us), with the light
        steady from reset onward
      - run: column bench, pixel 11 reads 0.81 V in 300 us at every corner
+
+3. Review of the first cut
+==========================
+
+The first cut was read as netlists and waveforms, its sign-off run repeated,
+and held-out transistor runs made on a copy. Each finding below is entered
+with its fix and the run or test that covers it. Figures are from
+``signoff run signoff/rotpix.toml`` on the extracted tile with the column
+blocks as schematics (tt, ss_3v0_0c, ff_3v6_70c), unless the row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - with VCLAMP at VDD the off clamp carries 1 pA into N3 when hot, so
+       small signals read 9 to 11 uV/e- over 10 ms
+     - serious
+     - VCLAMP is a pin 200 mV below VDD
+     - run: column bench, pixel 00 at 1/20 of full scale reads 15.2, 14.8
+       and 14.3 uV/e-; N3's time constant 15.8 s, 173 s and 19.6 s
+   * - R2
+     - the reset-noise figure held the SN junctions' shot noise and filed
+       the column reference as buffer noise
+     - serious
+     - five parts split by mechanism; junction shot noise on SN printed
+       apart as dark_shot_e; column reference and load mirror in the
+       follower part; bench resistors printed apart by name
+     - run: noise bench, 10.2, 9.4 and 11.5 e-, dark_shot_e 8.2, 6.1 and
+       24.1 e-. Test: tests/test_noisebench.py
+   * - R3
+     - the SN junctions take the dynamic range under 69 dB
+     - serious
+     - VRST fixed at 2.7 V, C1 an NMOS gate capacitor with its channel at
+       VSS, barrier 0.15 um wide, reset switch n-well at VDD
+     - run: blk_front, gross SN current 1.29, 0.77 and 9.18 fA. The aim of
+       6 fA at ff_3v6_70c is not met (doc/design_notes.rst, section 11),
+       and the dynamic range stays open with the model
+   * - R4
+     - five parts 17.5 e- at ff_3v6_70c
+     - serious
+     - C2 and CB of four 9 x 9 um units, column mirror at half its
+       transconductance, output follower of 1.6 um2
+     - run: noise bench, at most 11.5 e- (stretch 12) at the three
+       corners; row reset_noise_3v0, 12.7 e- at ff, 3.0 V, 70 C
+   * - R5
+     - 0.110 % at ff_3v6_70c from the output follower's select kick
+     - serious
+     - output follower at the shortest length (3.5/0.45 um); in the
+       layout COL runs away from VBN
+     - run: settle bench, 0.048, 0.042 and 0.069 %, with the equal-level
+       case
+   * - R6
+     - the noise bench's read state converged only through the transient
+       fallback at ss_3v0_0c, and a hold named a net that does not exist
+     - serious
+     - the transient runs on into the read state and sets nodesets; N3 is
+       held through a choke that is open in the noise runs; pixel 01 is
+       pinned on sn01
+     - run: noise bench at every corner, no fallback note
+   * - R7
+     - block benches stale and run by no row; crossings never run
+     - moderate
+     - block benches at the new levels; ``make crossings``
+     - run once: every block bench at ss_3v0_0c, ff at 3.0 V and 70 C, ss
+       with bcs passives and ff with wcs passives, no failure. The drift
+       and noise benches at ff, 3.0 V, 70 C are kept as rows
+       dark_drift_3v0 (2.89 mV) and reset_noise_3v0 (12.7 e-)
+       (doc/design_notes.rst, section 22)
+   * - R9
+     - lag from long dark and ghost after a bright frame
+     - serious
+     - measured on transistors by ``make lag``; a fill-and-spill barrier
+       tried as a bench option, not adopted
+     - run: ``make lag`` at tt and ff_3v6_70c (doc/design_notes.rst,
+       section 21)
+   * - F1
+     - reset switch n-well at VRST fails drift at ff, 3.0 V, 70 C
+     - serious
+     - n-well at VDD
+     - run: row dark_drift_3v0, 2.89 mV; blk_front at ff, 3.0 V, 70 C,
+       gross 6.56 fA
+   * - F2
+     - a sequencer that holds SH low in reset leaves the S/H output without
+       a DC path; a 10 MHz clock over 10 ms slows the 10 ms benches
+     - serious
+     - the phase include holds SH high from time 0; the sequencer and its
+       bench are not built yet
+     - open: signoff/pending (sequencer)
+   * - F3
+     - with the tile drawn, the model's block simulations and its fault
+       lose the leaf cells
+     - serious
+     - the column blocks stay schematic, and SN, N2 and N3 of every pixel
+       are labelled in the drawn tile for the model's probes; the model is
+       not built yet
+     - open: signoff/pending (model, fault_circuit_model)
+   * - F4
+     - no bench sees a row line coupling onto SN between release and read
+     - serious
+     - both rows run the rolling sequence with each row reset after its
+       read; an all-dark run prints the four absolute dark levels; SN is
+       guarded by VSS from the row lines in the layout
+     - run: column bench, dark spread 0.25, 0.18 and 0.43 mV (at most
+       2 mV); tile_function in ``signoff run signoff/rotpix_tile.toml``
+   * - F5
+     - channel noise of the off reset switch re-samples kT/C1 and would
+       leave the reset-noise row if booked as dark current
+     - serious
+     - channel noise of the reset switch and clamp counts in the kT/C2
+       part; SN's time constant printed
+     - run: noise bench, SN time constant 2.1 s, 2.4 s and 0.69 s; row
+       reset_noise_3v0, kT/C2 part 6.7 e- with a 0.35 s time constant
