@@ -9,7 +9,7 @@
 set devices {
     buffer  XMLOAD    nmos   1     8     up    VBN       VSS      N2       0.6
     buffer  XMFOLLOW  nmos   1     2     up    SN        N2       VDD      1.2
-    front   XMCAP     nmos   1     0.6   up    SN        VSS      VSS      0.8
+    front   XMCAP     nmos   1     0.65  up    SN        VSS      VSS      0.8
     front   XMBAR     nmos   0.15  1     down  VBAR      SN       PD       0.8
     front   XMRST     pmos   0.15  0.6   down  RST_N     SN       VRST     1.2
     cancel  XMCLAMP   pmos   0.3   0.8   down  CLAMP_N   VCLAMP   N3       1.0
