@@ -196,11 +196,12 @@ The column bench puts pixel 00 at 1/20 of full scale over 10 ms, where a
 leak off N3 would pull its gain out of the 12 to 18 uV/e- window, and
 prints N3's time constant from the saturated pixel 11, whose N2 rests at
 its floor for the last 7 ms of frame 2 while N3 sits far below the clamp
-level. On the extracted tile the time constant is 15.8 s at tt, 173 s at
-ss_3v0_0c and 19.6 s at ff_3v6_70c, and pixel 00 reads 15.2, 14.8 and 14.3
-uV/e- (``signoff run signoff/rotpix.toml``). At ff_3v6_70c N3 rises toward
-the clamp level, while at tt and ss_3v0_0c it falls slowly, away from it.
-Pixel 00 reads 4 % below the brighter pixels at ff_3v6_70c because the net
+level. On the extracted tile the time constant is 16 s at tt, over
+1,000 s at ss_3v0_0c and 20 s at ff_3v6_70c, and pixel 00 reads 14.7, 14.3
+and 13.8 uV/e- (``make signoff``). N3 moves by under 1 mV over the 7 ms
+window at every corner, which is at the resolution of the 10 ms benches
+(section 23), so the time constants are lower bounds of the order given.
+Pixel 00 reads 3 % below the brighter pixels at ff_3v6_70c because the net
 junction current on SN flows against its small photocurrent.
 
 13. Noise bench by mechanism
@@ -241,17 +242,20 @@ reference (2.9 e-) leading.
 Fix: C2 and CB are four 9 x 9 um units each (about 0.51 pF), the column
 reference and load are at half their transconductance (W/L 1 and 2 at 2 and
 4 uA), and the output follower has 1.6 um2 (section 17). The noise bench on
-the extracted tile gives 10.2, 9.4 and 11.5 e- at tt, ss_3v0_0c and
-ff_3v6_70c (``signoff run signoff/rotpix.toml``), under the stretch limit of
-12 e- at every corner.
+the extracted tile gives 10.6, 9.7 and 11.9 e- at tt, ss_3v0_0c and
+ff_3v6_70c (``make signoff``, with C1 as in section 15), under the stretch
+limit of 12 e- at every corner.
 
 15. Conversion gain on the extracted tile
 =========================================
 
 The first extraction read 13.6 uV/e- at tt (gain bench), because SN carries
 2.2 fF of drawn wiring against the 1 fF estimate. The C1 gate capacitor was
-shortened from 0.75 to 0.6 um, which gives 14.8 to 14.95 uV/e- over the
-three corners on the extraction.
+shortened from 0.75 to 0.6 um, which gave 14.8 to 14.95 uV/e- over the
+three corners on the extraction, and then set to 0.65 um to centre the
+window: 14.31 to 14.47 uV/e- (``make signoff``), with 19.3 % of margin to
+12 and 19.6 % to 18. A margin of 20 % on both sides of 12 to 18 uV/e-
+leaves exactly 14.4 uV/e-, with no room for the spread over the corners.
 
 16. Column line beside VBN
 ==========================
@@ -295,7 +299,8 @@ The runs below give each size tried.
      - 5.8 mV (schematic), 11.1 mV (extracted)
    * - 3.5/0.45
      - 0.069 % (extracted)
-     - 5.9 mV (extracted)
+     - 5.9 mV (extracted, C1 at 0.6 um), 6.6 mV (extracted, C1 at
+       0.65 um)
 
 The 2/0.45 um follower read 11.1 mV of dark sigma on the extraction against
 5.8 mV on the schematic. With the follower's own mismatch switched off the
@@ -305,7 +310,8 @@ one deck over seeds 1 to 30, kit mismatch model at ff, 70 C), but the sigma
 of 30 fixed seeds at one position in the netlist ranged from 5.4 to 10.3
 mV over those 120 positions. A 30-sample sigma is therefore known to about
 15 % at best, and the follower is now sized for an expected share near 5.5
-mV.
+mV. The last change of C1 moved the draws of the extracted netlist and the
+sigma from 5.9 to 6.6 mV with the follower unchanged.
 
 The taller follower's via to the N3 track came within 0.12 um of its own
 Metal2 straps (M2.b), and the N3 track moved up from 10.4 to 11.6 um.
@@ -430,12 +436,14 @@ the figures that move most.
      - 147 ns
      - 165 ns
 
-At ff, 3.0 V, 70 C the drift bench reads 2.89 mV and the noise bench
+At ff, 3.0 V, 70 C the drift bench read 2.89 mV and the noise bench
 12.7 e-, with 6.7 e- in the kT/C2 part from the off reset switch's channel
 (SN time constant 0.35 s). Both cases are kept as rows of
 ``signoff/rotpix.toml`` (dark_drift_3v0 and reset_noise_3v0), so CI holds
-them. The noise row has 15 % of margin there, and misses the stretch of
-12 e-.
+them. With C1 as in section 15 they read 2.69 mV and 13.1 e- (``make
+signoff``). The noise row has 13 % of margin there, under the 20 % aimed
+at, and misses the stretch of 12 e-. The lever is more gate margin on the
+off reset switch at 3.0 V, which would take swing from every corner.
 
 The first crossings run failed the drift bench with an unknown subcircuit,
 because the tile had just been listed with its layout (section 20).
@@ -447,7 +455,7 @@ The cancel block bench's dark drift over 10 ms at tt read -1.02, +0.06,
 -0.42, +0.005 and +0.80 mV with maximum steps of 1, 0.5, 0.2, 0.1 and
 0.05 us, and an abstol of 1e-16 made the run diverge. Differences under
 about 1 mV over a whole 10 ms integration are therefore numerical, with
-the project's options (gear, reltol 1e-4). The drift row's 0.022 mV at
+the project's options (gear, reltol 1e-4). The drift row's 0.028 mV at
 ff_3v6_70c stands for "under 1 mV": the net SN current of 0.58 fA from
 blk_front moves the column by about 0.5 mV. The limits of the column bench
 (2 mV and 5 mV) and of the drift row (5 mV) stay above this resolution.
@@ -456,10 +464,10 @@ blk_front moves the column by about 0.5 mV. The limits of the column bench
 ===============================
 
 The dynamic range is a row of the model, which is not built yet, but the
-figures of this run already bound it. At ff_3v6_70c the linear swing is
-1.085 V at 14.8 uV/e- (73,300 e-), the read noise 11.5 e-, the SN junctions'
-shot noise 24.1 e- and the photodiode's 2.3 fA 12.0 e- over 10 ms. Added in
-quadrature that is 29.3 e-, or 68.0 dB against 69 dB. ``make budget``
+figures of ``make signoff`` already bound it. At ff_3v6_70c the linear
+swing is 1.050 V at 14.31 uV/e- (73,400 e-), the read noise 11.9 e-, the SN
+junctions' shot noise 24.1 e- and the photodiode's 2.3 fA 12.0 e- over
+10 ms. Added in quadrature that is 29.4 e-, or 67.9 dB against 69 dB. ``make budget``
 gives the same picture. The reset switch's drain (18.0 e-) and the
 barrier's drain (16.0 e-) lead, both at their minimum width, so the levers
 left are the swing and the junction bias.

@@ -113,7 +113,7 @@ done.
 The first cut was read as netlists and waveforms, its sign-off run repeated,
 and held-out transistor runs made on a copy. Each finding below is entered
 with its fix and the run or test that covers it. Figures are from
-``signoff run signoff/rotpix.toml`` on the extracted tile with the column
+``make signoff`` (``signoff run signoff/rotpix.toml``) on the extracted tile with the column
 blocks as schematics (tt, ss_3v0_0c, ff_3v6_70c), unless the row names
 another run.
 
@@ -130,8 +130,8 @@ another run.
        small signals read 9 to 11 uV/e- over 10 ms
      - serious
      - VCLAMP is a pin 200 mV below VDD
-     - run: column bench, pixel 00 at 1/20 of full scale reads 15.2, 14.8
-       and 14.3 uV/e-; N3's time constant 15.8 s, 173 s and 19.6 s
+     - run: column bench, pixel 00 at 1/20 of full scale reads 14.7, 14.3
+       and 13.8 uV/e-; N3's time constant 16 s, over 1,000 s and 20 s
    * - R2
      - the reset-noise figure held the SN junctions' shot noise and filed
        the column reference as buffer noise
@@ -139,7 +139,7 @@ another run.
      - five parts split by mechanism; junction shot noise on SN printed
        apart as dark_shot_e; column reference and load mirror in the
        follower part; bench resistors printed apart by name
-     - run: noise bench, 10.2, 9.4 and 11.5 e-, dark_shot_e 8.2, 6.1 and
+     - run: noise bench, 10.6, 9.7 and 11.9 e-, dark_shot_e 8.2, 6.1 and
        24.1 e-. Test: tests/test_noisebench.py
    * - R3
      - the SN junctions take the dynamic range under 69 dB
@@ -154,14 +154,14 @@ another run.
      - serious
      - C2 and CB of four 9 x 9 um units, column mirror at half its
        transconductance, output follower of 1.6 um2
-     - run: noise bench, at most 11.5 e- (stretch 12) at the three
-       corners; row reset_noise_3v0, 12.7 e- at ff, 3.0 V, 70 C
+     - run: noise bench, at most 11.9 e- (stretch 12) at the three
+       corners; row reset_noise_3v0, 13.1 e- at ff, 3.0 V, 70 C
    * - R5
      - 0.110 % at ff_3v6_70c from the output follower's select kick
      - serious
      - output follower at the shortest length (3.5/0.45 um); in the
        layout COL runs away from VBN
-     - run: settle bench, 0.048, 0.042 and 0.069 %, with the equal-level
+     - run: settle bench, 0.049, 0.042 and 0.069 %, with the equal-level
        case
    * - R6
      - the noise bench's read state converged only through the transient
@@ -178,7 +178,7 @@ another run.
      - run once: every block bench at ss_3v0_0c, ff at 3.0 V and 70 C, ss
        with bcs passives and ff with wcs passives, no failure. The drift
        and noise benches at ff, 3.0 V, 70 C are kept as rows
-       dark_drift_3v0 (2.89 mV) and reset_noise_3v0 (12.7 e-)
+       dark_drift_3v0 (2.69 mV) and reset_noise_3v0 (13.1 e-)
        (doc/design_notes.rst, section 22)
    * - R9
      - lag from long dark and ghost after a bright frame
@@ -191,7 +191,7 @@ another run.
      - reset switch n-well at VRST fails drift at ff, 3.0 V, 70 C
      - serious
      - n-well at VDD
-     - run: row dark_drift_3v0, 2.89 mV; blk_front at ff, 3.0 V, 70 C,
+     - run: row dark_drift_3v0, 2.69 mV; blk_front at ff, 3.0 V, 70 C,
        gross 6.56 fA
    * - F2
      - a sequencer that holds SH low in reset leaves the S/H output without
@@ -214,7 +214,7 @@ another run.
      - both rows run the rolling sequence with each row reset after its
        read; an all-dark run prints the four absolute dark levels; SN is
        guarded by VSS from the row lines in the layout
-     - run: column bench, dark spread 0.25, 0.18 and 0.43 mV (at most
+     - run: column bench, dark spread 0.36, 0.28 and 0.52 mV (at most
        2 mV); tile_function in ``signoff run signoff/rotpix_tile.toml``
    * - F5
      - channel noise of the off reset switch re-samples kT/C1 and would
@@ -222,5 +222,5 @@ another run.
      - serious
      - channel noise of the reset switch and clamp counts in the kT/C2
        part; SN's time constant printed
-     - run: noise bench, SN time constant 2.1 s, 2.4 s and 0.69 s; row
-       reset_noise_3v0, kT/C2 part 6.7 e- with a 0.35 s time constant
+     - run: noise bench, SN time constant 2.2 s, 2.4 s and 0.71 s; row
+       reset_noise_3v0, kT/C2 part 6.8 e- with a 0.36 s time constant

@@ -54,26 +54,30 @@ prints those rows as "on the schematic" because of the column blocks. The
 analog configuration (`signoff/rotpix_tile.toml`) holds the extracted tile
 alone to DRC, LVS and the column bench. The table gives the worst figure
 over the three corners (tt; ss, 3.0 V, 0 C; ff, 3.6 V, 70 C) from one
-`make test` run, which ran both configurations.
+`make signoff` run of both configurations at this commit.
 
 | figure | limit | worst | corner | netlist and bench |
 |---|---|---|---|---|
 | tile and columns, pixels read wrong | 0 | 0 | all | extracted tile, schematic column; column |
 | tile alone, pixels read wrong | 0 | 0 | all | extracted tile (rotpix_tile.toml); column |
 | DRC errors, LVS | 0, match | 0, match | | drawn tile (rotpix_tile.toml) |
-| reset noise (.noise estimate) | 15 e- rms (stretch 12) | 11.5 e- rms | ff_3v6_70c | extracted tile, schematic column; noise |
-| conversion gain | 12 to 18 uV/e- | 14.81 uV/e- (14.81 to 14.95) | ff_3v6_70c | extracted tile, schematic column; gain |
-| linear swing | 0.8 V | 1.085 V | ff_3v6_70c | extracted tile, schematic column; swing |
+| reset noise (.noise estimate) | 15 e- rms (stretch 12) | 11.9 e- rms | ff_3v6_70c | extracted tile, schematic column; noise |
+| reset noise at ff, 3.0 V, 70 C (own row) | 15 e- rms | 13.1 e- rms | ff_3v6_70c at 3.0 V | extracted tile, schematic column; noise |
+| conversion gain | 12 to 18 uV/e- | 14.31 uV/e- (14.31 to 14.47) | ff_3v6_70c | extracted tile, schematic column; gain |
+| linear swing | 0.8 V | 1.050 V | ff_3v6_70c | extracted tile, schematic column; swing |
 | INL | 1 % | 0.29 % | ss_3v0_0c | extracted tile, schematic column; swing |
 | settling, 2 us | 0.1 % | 0.069 % | ff_3v6_70c | extracted tile, schematic column; settle |
-| dark offset sigma, 30 samples | 10 mV | 5.93 mV | ff_3v6_70c | extracted tile, schematic column; dark |
-| dark drift over 10 ms | 5 mV | 0.022 mV | ff_3v6_70c | extracted tile, schematic column; drift |
+| dark offset sigma, 30 samples | 10 mV | 6.64 mV | ff_3v6_70c | extracted tile, schematic column; dark |
+| dark drift over 10 ms | 5 mV | 0.028 mV | ff_3v6_70c | extracted tile, schematic column; drift |
+| dark drift at ff, 3.0 V, 70 C (own row) | 5 mV | 2.69 mV | ff_3v6_70c at 3.0 V | extracted tile, schematic column; drift |
 | pixel static power | 40 nW | 30.7 nW | tt | extracted tile, schematic column; power |
 | dynamic range | 69 dB | not built | | model |
 
 The noise bench also prints the shot noise of the junction currents on SN
 over 10 ms apart from the reset noise, as dark current: 24.1 e- at
 ff_3v6_70c, against an aim of 19 e- (doc/design_notes.rst, section 11).
+With these figures the dynamic range at ff_3v6_70c comes to about 68 dB,
+under the 69 dB of the model's row (section 24 of the notes).
 Both planted faults are caught: the clamp released on the reset edge by the
 column bench, and the capacitor columns' fixed offset by DRC. The open rows
 and parts are in signoff/pending, and the design failures met so far, with
@@ -116,7 +120,7 @@ recorded in doc/design_notes.rst. `.ci/run` installs what CI needs and runs
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the parents |
 | layout/ | the Magic script that draws the tile, and its picture script |
-| benches/ | ngspice decks, the bench photodiode, the phases and the rig; benches/blocks/ has a deck per leaf block |
+| benches/ | ngspice decks, the bench photodiode, the phases and the rig; benches/blocks/ has a deck per leaf block, and benches/crossings.toml the crossing corners |
 | measure/ | post scripts of the benches (wrdata reading, fits, noise integrals) |
 | model/ | the error budget |
 | signoff/ | configuration, locked limits, pending list |
