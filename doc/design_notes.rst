@@ -349,7 +349,8 @@ mV.
 
 The barrier runs in weak inversion at DC, so PD must move by n UT ln(I2/I1)
 before a new light level reaches SN. ``make lag`` runs three 10 ms frames on
-the extracted tile for each of three cases, with pixel 10 at the level after
+the extracted tile for each of three cases (run with the C1 capacitor at
+0.6 um, section 15), with pixel 10 at the level after
 the step from the operating point as the steady reference. The table gives
 the signal of the stepped pixel as a share of the steady one.
 
@@ -404,7 +405,8 @@ benches/phases.sp, which also resets each row right after its read.
 
 ``make crossings`` ran every block bench at ss_3v0_0c, at ff with 3.0 V
 and 70 C, at ss with bcs passives and at ff with wcs passives, and the
-drift and noise benches at ff, 3.0 V, 70 C. Nothing broke. The table gives
+drift and noise benches at ff, 3.0 V, 70 C, with the C1 capacitor still at
+0.6 um (section 15). Nothing broke. The table gives
 the figures that move most.
 
 .. list-table::
