@@ -389,6 +389,14 @@ level and the second frame is right. A step between two lit levels loses
 After four times full scale the first dark frame holds 10,100 e- at tt and
 11,400 e- at ff_3v6_70c.
 
+The lag bench was run again at ff_3v6_70c with C1 at 0.65 um
+(``signoff sim signoff/rotpix.toml lag --corner ff_3v6_70c``). It gave 34.6 %
+and 98.6 % for the step from dark, 94.9 % for the lit step and a first
+ghost of 87.8 mV (6,190 e-). Over each 10 ms integration N2 followed SN at
+0.84 and N3 followed N2 at 0.98. After the long dark, PD fell from 1.205 V
+to its lit level of about 1.065 V within the first frame. After the bright
+frame it refilled from 1.03 to 1.12 V.
+
 A barrier reset by fill and spill (VBAR pulsed to 1.8 V for 1 us in every
 reset, a bench option of the lag deck) cut the first ghost to 1.4 mV at tt
 and 1.8 mV at ff_3v6_70c and the missing share of a lit step to 0.6 %. It
