@@ -4,13 +4,14 @@
 * ---------------------------------------------------------------------------
 * Pixel 00 is reset, settles and is released with its row selected and the
 * sample switch closed, so OUT follows the column. A steady photocurrent
-* then takes SN down by about 1.7 V in 2 ms. Row 1 stays in reset.
+* then takes SN down to its floor within the 2 ms, well past the end of
+* the linear range at every corner. Row 1 stays in reset.
 
 .include rig.sp
 
 .param trow  = 4u
 .param tedge = 10n
-.param iph00 = 6p
+.param iph00 = 12p
 .param tramp = 2m
 
 VRST0  rst_src0  0 PWL(0 0 {trow} 0 {trow+tedge} {vdd})
