@@ -11,11 +11,11 @@ PDK_ROOT ?= /opt/pdk
 .PHONY: column sim budget pytest signoff test clean
 
 # the whole tile and its columns at typical
-column: layout
+column: layout cosim
 	signoff sim $(CONFIG) column --corner tt
 
 # one bench at one corner
-sim: layout
+sim: layout cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 budget:
@@ -24,8 +24,9 @@ budget:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the models configuration simulates the extracted tile, so both need the GDS
-signoff: layout
+# The models configuration simulates the extracted tile, so both need the
+# GDS. The column bench runs the compiled sequencer.
+signoff: layout cosim
 	signoff run signoff/rotpix.toml
 	signoff run signoff/rotpix_tile.toml
 
@@ -33,6 +34,15 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# ---- sequencer inside ngspice ----------------------------------------------
+.PHONY: cosim
+
+cosim: build/rtl/rotpix_seq_cosim.vvp
+
+build/rtl/rotpix_seq_cosim.vvp: rtl/rotpix_seq.sv benches/logic/rotpix_seq_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s rotpix_seq_cosim -o $@ $^
 
 # ---- drawn tile ------------------------------------------------------------
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -73,3 +83,38 @@ crossings: layout
 	signoff sim $(CROSSINGS) $(BLOCK_BENCHES) --corner $(BLOCK_CROSSINGS) -j 2 --out build/crossings/blocks || status=1; \
 	signoff sim $(CROSSINGS) drift noise --corner ff_3v0_70c -j 2 --out build/crossings/drift_noise || status=1; \
 	exit $$status
+
+# ---- sequencer -------------------------------------------------------------
+.PHONY: seq
+
+# self-checking bench and reset tests, logs in build/seq
+seq:
+	env -u SIGNOFF_DIR bash rtl/run_bench.sh
+
+# ---- sequencer flow --------------------------------------------------------
+FLOW_GDS ?= build/flow/results/ihp-sg13g2/rotpix_seq/base/6_final.gds
+
+.PHONY: flow flow-png
+
+# The bench's own SIGNOFF_DIR is dropped, so the results land in build/flow.
+flow:
+	env -u SIGNOFF_DIR bash flow/run.sh
+
+$(FLOW_GDS):
+	env -u SIGNOFF_DIR bash flow/run.sh
+
+flow-png: $(FLOW_GDS)
+	$(PYTHON_EXE) flow/layout_png.py $(FLOW_GDS) doc/rotpix_seq_layout.png
+
+# ---- model plots -----------------------------------------------------------
+MODEL_CORNERS ?= ff_3v6_70c tt
+
+.PHONY: model-plots
+
+# The model bench at each corner, then doc/ptc.png and doc/transfer.png from
+# the records it leaves in its run folders.
+model-plots: layout
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner || exit 1; \
+	done
+	$(PYTHON) -m model.plots $(foreach corner,$(MODEL_CORNERS),build/model/$(corner)/spec/model/$(corner)/model.json) --out doc
