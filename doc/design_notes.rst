@@ -481,3 +481,69 @@ junctions' shot noise 24.1 e- and the photodiode's 2.3 fA 12.0 e- over
 gives the same picture. The reset switch's drain (18.0 e-) and the
 barrier's drain (16.0 e-) lead, both at their minimum width, so the levers
 left are the swing and the junction bias.
+
+25. Linear swing held by the swing bench's own ramp
+===================================================
+
+The swing bench printed 1.050 to 1.060 V at all three corners, although
+VDD moves by 0.6 V between them. Its photocurrent of 6 pA took SN down by
+only about 1.7 V in 2 ms, so the search for the largest range within 1 %
+INL stopped at the end of the record, not at the end of the linear range.
+That figure also bounded the estimate of the dynamic range in section 24.
+
+Fix: 12 pA, which takes SN to its floor within the ramp at every corner.
+``signoff sim signoff/rotpix.toml swing`` with that current gives 1.420 V
+at tt, 1.335 V at ss_3v0_0c and 1.485 V at ff_3v6_70c, with INL of 0.23,
+0.29 and 0.20 % (8 and 16 pA bracket it: 1.41 to 1.48 V). The limit of
+0.8 V and the INL are unchanged. With 1.485 V at 14.31 uV/e- the estimate
+of section 24 becomes about 70.9 dB at ff_3v6_70c.
+
+26. Sequencer inside ngspice
+============================
+
+The column bench that carries the function rows now runs the SystemVerilog
+sequencer through d_cosim (Icarus). Four things failed on the way, each at
+tt on the extracted tile.
+
+* The bench ran three transients (with and without a charge on SN01, and
+  all dark) with ``reset`` between them. Icarus printed "This VVP
+  simulation has already run and can not be reused", and the second and
+  third runs saw a sequencer with no ports. The bench is now one
+  transient: pixel 01 takes the charge, pixel 10 stays dark, and their
+  frame 1 levels give the dark spread. The three-run checks over 10 ms
+  stay in column_long.sp on PWL phases.
+* A 10 MHz clock from a pulse source took 11 min 55 s for the three runs
+  of 0.96 ms, with about 13 timepoints per clock period at every pulse
+  corner. The clock is now made inside the co-simulation
+  (benches/logic/rotpix_seq_cosim.sv) and the bench takes 18 s.
+* The shim printed "time reversal" where a timestep ending on a row
+  boundary was rejected after Icarus had passed that boundary, which it
+  cannot undo. A pulse source on a dummy node now puts an analog
+  breakpoint on every clock edge where the outputs can move (0.35 us plus
+  a whole number of 2 us), and no timestep crosses one.
+* Every output of the co-simulation reads 0 at the operating point, before
+  Icarus has run. SH low left the S/H output without a DC path (the
+  failure of section 1), the operating point fell back to the transient
+  method, and that left each dark photodiode at 0.89 V in place of 2.15 V.
+  Its barrier then carried 8.4 pA into the pixel, so the dark pixels fell
+  212 mV between frames. The wrapper now sends ``sample`` inverted and the
+  deck inverts it back, so SH is high at the operating point, which
+  converges directly.
+
+``signoff sim signoff/rotpix.toml column`` then gives failures 0 at the
+three corners, conversion gain 14.38 to 14.45 uV/e- (pixel 00) and 14.46 to
+14.54 uV/e- (pixel 11, shortest integration), a cancellation residual of at
+most 0.17 mV, a dark spread of at most 0.33 mV, and read times within 6 ns
+of the phase table.
+
+27. Integration setting taken row by row
+========================================
+
+The first sequencer took the integration setting when each row left reset.
+A setting lowered by one between row 0 and row 1 leaving reset (100, then
+99) put both rows on the column together for 40 clocks from 425.2 us
+(sequencer bench, directed case). Row 0 now takes the setting and each
+later row copies row 0's value when it leaves its own reset, so the rows
+stay one row time apart. The sequencer bench checks that no two rows are
+selected at once and runs that directed case; with the row-by-row version
+it reports 10,420 failures.

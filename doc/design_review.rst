@@ -130,8 +130,9 @@ another run.
        small signals read 9 to 11 uV/e- over 10 ms
      - serious
      - VCLAMP is a pin 200 mV below VDD
-     - run: column bench, pixel 00 at 1/20 of full scale reads 14.7, 14.3
-       and 13.8 uV/e-; N3's time constant 16 s, over 1,000 s and 20 s
+     - run: column_long bench (row function_10ms), pixel 00 at 1/20 of
+       full scale over 10 ms reads 14.7, 14.3 and 13.8 uV/e-; N3's time
+       constant 16 s, over 1,000 s and 20 s
    * - R2
      - the reset-noise figure held the SN junctions' shot noise and filed
        the column reference as buffer noise
@@ -197,9 +198,14 @@ another run.
      - a sequencer that holds SH low in reset leaves the S/H output without
        a DC path; a 10 MHz clock over 10 ms slows the 10 ms benches
      - serious
-     - the phase include holds SH high from time 0; the sequencer and its
-       bench are not built yet
-     - open: signoff/pending (sequencer)
+     - the sequencer's reset state is both rows in reset, clamps closed
+       and SH high; the column bench runs it through d_cosim over two
+       short frames (75 and 150 row times), and the 10 ms cases stay in
+       column_long on PWL phases
+     - test: reset test in Icarus on the RTL and on the Yosys netlist
+       (row sequencer_reset); run: column bench (rows function_typical
+       and function) with its operating point converging directly
+       (doc/design_notes.rst, section 26)
    * - F3
      - with the tile drawn, the model's block simulations and its fault
        lose the leaf cells
@@ -214,8 +220,10 @@ another run.
      - both rows run the rolling sequence with each row reset after its
        read; an all-dark run prints the four absolute dark levels; SN is
        guarded by VSS from the row lines in the layout
-     - run: column bench, dark spread 0.36, 0.28 and 0.52 mV (at most
-       2 mV); tile_function in ``signoff run signoff/rotpix_tile.toml``
+     - run: column_long bench, four dark levels within 0.36, 0.28 and
+       0.52 mV (at most 2 mV); the sequencer-driven column bench, pixels 01
+       and 10 within 0.22, 0.15 and 0.33 mV; tile_function in
+       ``signoff run signoff/rotpix_tile.toml``
    * - F5
      - channel noise of the off reset switch re-samples kT/C1 and would
        leave the reset-noise row if booked as dark current
@@ -224,3 +232,51 @@ another run.
        part; SN's time constant printed
      - run: noise bench, SN time constant 2.2 s, 2.4 s and 0.71 s; row
        reset_noise_3v0, kT/C2 part 6.8 e- with a 0.36 s time constant
+
+4. Findings while completing the design
+=======================================
+
+These were found while the sequencer, the model and their benches were
+built. Each is entered with its fix and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - the swing bench's ramp ended inside the linear range, so it printed
+       1.05 V at every corner and bounded the dynamic range estimate at
+       67.9 dB
+     - serious
+     - 12 pA takes SN to its floor within the ramp
+     - run: swing bench, 1.420, 1.335 and 1.485 V (doc/design_notes.rst,
+       section 25)
+   * - C2
+     - an integration setting lowered by one between the two rows' frame
+       starts put both rows on the column for 40 clocks
+     - serious
+     - row 0 takes the setting and later rows copy its value
+     - test: sequencer bench, directed case and a check that no two rows
+       are selected together (doc/design_notes.rst, section 27)
+   * - C3
+     - inside ngspice the sequencer's outputs read 0 at the operating
+       point, so SH was low, the operating point fell back to the
+       transient method and the dark photodiodes started 1.3 V low
+     - serious
+     - the sample line leaves the co-simulation inverted and is inverted
+       back in the deck
+     - run: column bench, operating point with no fallback, dark pixels
+       within 0.22 mV of each other at tt (doc/design_notes.rst,
+       section 26)
+   * - C4
+     - a co-simulation cannot run twice in one ngspice session, so the
+       second and third transients of the column bench had no sequencer
+     - serious
+     - the sequencer-driven bench is one transient; the three-run checks
+       stay in column_long
+     - run: column bench, read times within 6 ns of the phase table
+
