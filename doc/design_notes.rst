@@ -473,14 +473,19 @@ blk_front moves the column by about 0.5 mV. The limits of the column bench
 24. Dynamic range at ff_3v6_70c
 ===============================
 
-The dynamic range is a row of the model, which is not built yet, but the
-figures of ``make signoff`` already bound it. At ff_3v6_70c the linear
-swing is 1.050 V at 14.31 uV/e- (73,400 e-), the read noise 11.9 e-, the SN
-junctions' shot noise 24.1 e- and the photodiode's 2.3 fA 12.0 e- over
-10 ms. Added in quadrature that is 29.4 e-, or 67.9 dB against 69 dB. ``make budget``
-gives the same picture. The reset switch's drain (18.0 e-) and the
-barrier's drain (16.0 e-) lead, both at their minimum width, so the levers
-left are the swing and the junction bias.
+Before the model existed, the figures of ``make signoff`` bounded the
+dynamic range at ff_3v6_70c: a linear swing of 1.050 V at 14.31 uV/e-
+(73,400 e-), 11.9 e- of read noise, 24.1 e- of shot noise from the SN
+junctions and 12.0 e- from the photodiode's 2.3 fA over 10 ms. Added in
+quadrature that is 29.4 e-, or 67.9 dB against 69 dB. The reset switch's
+drain (18.0 e-) and the barrier's drain (16.0 e-) lead, both at their
+minimum width.
+
+That swing was the end of the swing bench's ramp, not of the linear range
+(section 25). The model bench now gives 70.07 dB at ss_3v0_0c, 70.68 dB at
+tt and 70.96 dB at ff_3v6_70c (``make signoff``, bench model), with the
+linear swing, conversion gain and read noise of each corner and the
+junction currents at 70 C. The stretch of 72 dB is not met.
 
 25. Linear swing held by the swing bench's own ramp
 ===================================================
@@ -547,3 +552,85 @@ later row copies row 0's value when it leaves its own reset, so the rows
 stay one row time apart. The sequencer bench checks that no two rows are
 selected at once and runs that directed case; with the row-by-row version
 it reports 10,420 failures.
+
+28. What the model found
+========================
+
+The model bench (model/bench.py) fits its equations to runs of the
+extracted tile and the column blocks at each corner. Building it showed the
+following, each from the model bench at tt, ss_3v0_0c and ff_3v6_70c unless
+another run is named.
+
+* Read corrections. Fitted to the transfer ramp alone, the model missed the
+  transistor read at mid-scale by 0.24 to 0.33 % of the swing (4.2 mV at
+  tt). Three level-dependent effects explain it and are now model terms:
+  the sample switch's pedestal, which goes from +1.3 mV at the dark level
+  to -1.0 mV at mid-scale at tt (2.5 mV of the 4.2 mV), the lag of N2 that
+  N3 stores while the clamp is closed (time constant 3.0 us closed against
+  1.5 us released, 2.1 mV), and the column line and the output follower's
+  gate pulling SN on select (0.25 mV each, opposite in sign). The model
+  then agrees within 0.0036 to 0.0042 % of the swing.
+* Barrier knee. The swing row's INL is taken against SN, so it cannot see
+  SN falling to PD's lit level, below which the light charges C_PD as well
+  and the gain per electron drops to about 43 %. For light that fills the
+  swing in 10 ms the knee lies at 1.27, 1.31 and 1.20 V below the dark
+  level (tt, ss, ff), inside the linear swing of 1.43, 1.35 and 1.50 V
+  measured against SN. Counted to the knee, the dynamic range is 69.6,
+  69.8 and 69.0 dB (figure dr_knee_db). The knee figures come from a
+  shifted-knee estimate, not from a 10 ms transistor ramp.
+* Photodiode noise in steady light. PD's own fluctuation, sqrt(2 n kT
+  C_PD)/q, is 54 to 61 e- (pd_noise_e), but in steady light it does not add
+  to the photon shot noise. The barrier emits each electron at a rate set
+  by PD's charge alone, so it passes the arrivals on as a Poisson stream
+  (Burke's theorem for a birth-death process) and the charge delivered in
+  an integration has a variance of qIT. The photon transfer curve draws PD
+  noise as a reference line only. The architecture's figure of 50 e- added
+  to the shot noise is therefore withdrawn.
+* Barrier slope. PD moves by about UT for each factor of e in current
+  (n of 0.995 to 0.998 from a DC sweep), because the barrier is controlled
+  from its source, not its gate. C_PD n UT uses the measured n.
+* Lag at tt. For the lag bench's light step the model gives 8.8 % in the
+  first frame at tt and 38.9 % at ff_3v6_70c, against 0.71 % and 34.6 % from
+  ``make lag`` (section 21). After a long dark PD's level at tt (2.15 V) is
+  set by PSP's fixed 1e-15 S drain-source conductance, not by the
+  exponential barrier that the model uses with the bench dark current. The
+  ghost agrees within 3 %: 5,563 and 6,129 e- against 5,720 and 6,210 e-.
+* Buffer thermal noise. The noise bench weights the read-state spectrum of
+  the buffer twice, but at clamp release N2 also carries C2, so the release
+  sample is smaller. The model counts the release and read samples apart
+  and gives about 14 % less (7.2 against 8.2 e- at ff_3v6_70c), so the noise
+  bench's .noise estimate is on the safe side.
+* SN junction current on the extraction. Every device touching SN, copied
+  with its extracted geometry and an ammeter of its own, gives 10.35 to
+  10.69 fA gross at 70 C (25.4 to 25.8 e- in 10 ms), against 9.18 fA from
+  blk_front on schematic drain geometry.
+* Integration time. N2's stored lag is proportional to the light, so it
+  acts as a gain error of (tau closed - tau released) / T: about 0.5 % at
+  the shortest integration (75 row times), 0.24 % at 150 and 0.01 % at
+  10 ms.
+* cap_cmim edge. A 9 x 9 um unit measures 122.9 fF at tt (AC run), so the
+  edge term is about 40 aF/um and is not moved by the cap corner, where
+  model/budget.py assumed 0.19 fF/um (128.3 fF).
+* Dark offset. The model's dark_sigma_mv of 4.8 mV counts the output
+  follower's threshold mismatch alone (7 mV um); the dark bench measures
+  5.6 to 6.6 mV with every device drawn.
+
+29. Planted circuit fault for the model
+=======================================
+
+A planted slip in the column blocks must move a figure of the model and be
+caught. Three were tried on a copy with the model bench:
+
+* the VBN filter capacitors on PGATE in place of VBN: buffer thermal noise
+  6.27 to 8.24 e-, read noise 10.04 to 11.43 e-, dynamic range 70.68 to
+  70.53 dB at tt, not caught;
+* the column load at W 0.4 um in place of 4 um: dynamic range 69.30 dB at
+  ss_3v0_0c, mid-scale agreement 0.005 %, not caught;
+* one S/H hold unit removed: the sample part 1.72 to 2.89 e- and 70.60 dB
+  at tt, not caught.
+
+The fault kept (tests/faults/sh_capacitor_side.patch) draws both hold
+units with a side of 2.55 um in place of 25.5 um. The sample part rises to
+22.8, 21.6 and 24.7 e- and the dynamic range falls to 68.52, 68.10 and
+68.61 dB (tt, ss, ff), which the dynamic_range row catches.
+

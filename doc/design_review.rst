@@ -211,9 +211,12 @@ another run.
        lose the leaf cells
      - serious
      - the column blocks stay schematic, and SN, N2 and N3 of every pixel
-       are labelled in the drawn tile for the model's probes; the model is
-       not built yet
-     - open: signoff/pending (model, fault_circuit_model)
+       are labelled in the drawn tile; the model bench takes the pixel's
+       parameters from runs of the extracted tile on those labels, and the
+       planted circuit fault is in rotpix_sh
+     - run: model bench (rows dynamic_range and model_agreement), 70.07 dB
+       worst and 0.0042 % of swing; fault sh_capacitor_side, caught by
+       dynamic_range at every corner (doc/design_notes.rst, section 29)
    * - F4
      - no bench sees a row line coupling onto SN between release and read
      - serious
@@ -279,4 +282,20 @@ built. Each is entered with its fix and the run or test that covers it.
      - the sequencer-driven bench is one transient; the three-run checks
        stay in column_long
      - run: column bench, read times within 6 ns of the phase table
+   * - C5
+     - the swing row's INL against SN hides the barrier knee, below which
+       light also charges C_PD and the gain per electron drops to about
+       43 %
+     - moderate
+     - none in the circuit; the model prints the knee and the dynamic
+       range counted to it (69.0 dB worst), and the datasheet gives both
+     - run: model bench, dr_knee_db (doc/design_notes.rst, section 28)
+   * - C6
+     - the plan added about 50 e- of photodiode noise to the photon shot
+       noise in steady light
+     - minor
+     - withdrawn: the barrier passes arrivals on as a Poisson stream, so
+       PD's fluctuation does not add; the model prints it as pd_noise_e
+       and the photon transfer curve draws it as a reference only
+     - run: model bench (doc/design_notes.rst, section 28)
 
