@@ -20,6 +20,7 @@ Q = 1.602176634e-19
 CG_RANGE = (12e-6, 18e-6)          # V/e- at the column output
 NOISE_LIMIT = 15.0                 # e- rms
 LINEAR_SWING = 0.8                 # V
+DESIGN_SWING = 1.33                # V, the swing bench's least linear swing (ss_3v0_0c)
 SETTLE_TIME, SETTLE_ERROR = 2e-6, 1e-3
 POWER_LIMIT = 40e-9                # W at 3.3 V, 27 C
 DRIFT_LIMIT = 5e-3                 # V at the column over 10 ms
@@ -27,7 +28,7 @@ DR_LIMIT = 69.0                    # dB
 INTEGRATION = 10e-3                # s
 
 # kit figures
-CMIM_AREA, CMIM_EDGE = 1.5e-15, 0.19e-15 / 1e-6   # F/um2, F/m of edge
+CMIM_AREA, CMIM_EDGE = 1.5e-15, 0.04e-15 / 1e-6   # F/um2, F/m of edge (9 x 9 um unit 122.9 fF at tt)
 CMIM_CORNER = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 N_SLOPE = 1.3                      # hv NMOS subthreshold slope factor
 BUFFER_GAIN = 0.85                 # N3 follower in weak inversion, body factor
@@ -125,7 +126,7 @@ def dynamic_range(corner):
     parts, gain_out = noise_parts(corner)
     read = math.sqrt(sum(value ** 2 for value in parts.values()))
     dark = dark_current(corner["temp"]) * INTEGRATION / Q + dark_shot(corner) ** 2
-    return 20 * math.log10(LINEAR_SWING / gain_out / math.sqrt(read ** 2 + dark))
+    return 20 * math.log10(DESIGN_SWING / gain_out / math.sqrt(read ** 2 + dark))
 
 
 def main():
@@ -157,9 +158,11 @@ def main():
     print(f"  {'dynamic range, dB':<20}" + "".join(f"{dynamic_range(corner):12.1f}" for corner in CORNERS.values()))
 
     worst = max(totals.values())
-    ok = worst <= NOISE_LIMIT and min(dynamic_range(corner) for corner in CORNERS.values()) >= DR_LIMIT
+    least = min(dynamic_range(corner) for corner in CORNERS.values())
+    ok = worst <= NOISE_LIMIT and least >= DR_LIMIT
     print()
-    print(f"worst total {worst:.2f} e- against {NOISE_LIMIT:.0f}: {'within' if ok else 'OVER'} budget")
+    print(f"worst total {worst:.2f} e- against {NOISE_LIMIT:.0f}, least dynamic range {least:.1f} dB "
+          f"against {DR_LIMIT:.0f}: {'within' if ok else 'OVER'} budget")
     return 0 if ok else 1
 
 
