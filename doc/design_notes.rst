@@ -340,9 +340,9 @@ The drift bench also built a stand-alone front to print the reset switch's
 off current. Once the tile is listed with its layout no schematic front is
 supplied, and the deck failed with an unknown subcircuit. The deck now
 reads the tile alone, and the currents on SN are printed by the front's
-block bench. Its figure is 0.022 mV at ff_3v6_70c, which signoff took for
-a number without its unit prefix, so the bench declares it as printed in
-mV.
+block bench. Its figure was 0.022 mV at ff_3v6_70c in that run (0.028 mV
+in the final one), which signoff took for a number without its unit
+prefix, so the bench declares it as printed in mV.
 
 21. Lag and ghost
 =================
@@ -550,8 +550,8 @@ A setting lowered by one between row 0 and row 1 leaving reset (100, then
 (sequencer bench, directed case). Row 0 now takes the setting and each
 later row copies row 0's value when it leaves its own reset, so the rows
 stay one row time apart. The sequencer bench checks that no two rows are
-selected at once and runs that directed case; with the row-by-row version
-it reports 10,420 failures.
+selected at once and runs that directed case. Run on a copy with the
+row-by-row version restored, the bench reports 10,420 failed checks.
 
 28. What the model found
 ========================
@@ -589,12 +589,16 @@ another run is named.
 * Barrier slope. PD moves by about UT for each factor of e in current
   (n of 0.995 to 0.998 from a DC sweep), because the barrier is controlled
   from its source, not its gate. C_PD n UT uses the measured n.
-* Lag at tt. For the lag bench's light step the model gives 8.8 % in the
-  first frame at tt and 38.9 % at ff_3v6_70c, against 0.71 % and 34.6 % from
+* Lag at tt. Evaluated at the lag bench's own light step, the model's
+  equations give 8.8 % in the first frame at tt and 38.9 % at ff_3v6_70c
+  (the bench itself prints lag_first_pct for a step to a quarter of each
+  corner's linear swing: 44.3, 31.8 and 64.8 %), against 0.71 % and 34.6 % from
   ``make lag`` (section 21). After a long dark PD's level at tt (2.15 V) is
   set by PSP's fixed 1e-15 S drain-source conductance, not by the
-  exponential barrier that the model uses with the bench dark current. The
-  ghost agrees within 3 %: 5,563 and 6,129 e- against 5,720 and 6,210 e-.
+  exponential barrier that the model uses with the bench dark current. At
+  the lag bench's light the ghost agrees within 3 %: 5,563 and 6,129 e-
+  against 5,720 and 6,210 e- (the bench prints ghost_e after a frame of
+  full-swing light: 6,483, 5,935 and 7,279 e-).
 * Buffer thermal noise. The noise bench weights the read-state spectrum of
   the buffer twice, but at clamp release N2 also carries C2, so the release
   sample is smaller. The model counts the release and read samples apart
@@ -633,4 +637,15 @@ The fault kept (tests/faults/sh_capacitor_side.patch) draws both hold
 units with a side of 2.55 um in place of 25.5 um. The sample part rises to
 22.8, 21.6 and 24.7 e- and the dynamic range falls to 68.52, 68.10 and
 68.61 dB (tt, ss, ff), which the dynamic_range row catches.
+
+30. Second planted circuit fault
+================================
+
+The clamp fault of the first cut (tests/faults/clamp_with_reset.patch) is a
+slip in the phase include of the benches, not in a circuit, so it is kept
+as a phase slip caught by function_10ms, and a second circuit slip was
+added. tests/faults/column_load_width.patch draws the column load of
+rotpix_colbias 0.4 um wide in place of 4 um. ``signoff sim`` of the settle
+bench on a patched copy gives a falling-step error of 45.8, 47.7 and 43.7 %
+at 2 us (tt, ss_3v0_0c, ff_3v6_70c), which the settling row catches.
 
