@@ -408,6 +408,13 @@ are silent in transient). It is therefore not adopted. These fill-and-spill
 figures come from the lag deck as it stood before its phases moved to
 benches/phases.sp, which also resets each row right after its read.
 
+No circuit changed while the sequencer and the model were added. ``make lag
+LAG_CORNERS=ff_3v6_70c`` was run once more at the end, reading SN, PD, N2
+and N3 over each 10 ms integration of the three light cases: the step from
+dark delivered 34.6 % in its first frame (PD 1.205 V falling to 1.068 V),
+and the first dark frame after the bright one carried a ghost of 6,193 e-,
+as recorded above.
+
 22. Crossings
 =============
 

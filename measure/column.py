@@ -23,18 +23,45 @@ SAMPLE_TIME = 2e-6
 C1_MAX = 10e-15                # F, well above C1, to check that the charge went in
 
 
+READS = [(0, 1), (1, 1), (0, 2), (1, 2)]   # (row, frame) in order of time
+
+
+def sample_ends(data, supply, where):
+    """The four falls of the sample line that end a read."""
+    falls = bench.sample_falls(data["time"], data["v(sh)"], supply)
+    if len(falls) != len(READS):
+        raise wrdata.WaveformError(f"{where}: expected {len(READS)} samples on the sample line, found {len(falls)}")
+    return falls
+
+
+def held_at(data, falls):
+    """{(row, column, frame): output HOLD_DELAY after that row's sample}"""
+    held = {}
+    for edge, (row, frame) in zip(falls, READS):
+        for column in (0, 1):
+            held[(row, column, frame)] = waveform.value_at(data["time"], data[f"v(out{column})"], edge + HOLD_DELAY)
+    return held
+
+
 def held_values(path, extra=()):
     """{(row, column, frame): output 1 us after that row's sample}, and the data"""
     data = wrdata.read(path, ["time", "v(out0)", "v(out1)", "v(sh)", "v(sn01)", *extra])
-    time = data["time"]
-    falls = bench.sample_falls(time, data["v(sh)"], bench.supply())
-    if len(falls) != 4:
-        raise wrdata.WaveformError(f"{path}: expected 4 samples on the sample line, found {len(falls)}")
-    held = {}
-    for edge, (row, frame) in zip(falls, [(0, 1), (1, 1), (0, 2), (1, 2)]):
-        for column in (0, 1):
-            held[(row, column, frame)] = waveform.value_at(time, data[f"v(out{column})"], edge + HOLD_DELAY)
-    return held, data
+    return held_at(data, sample_ends(data, bench.supply(), path)), data
+
+
+def bright_pixel(held, given, dark):
+    """Pixel 11 at full scale in the shortest integration, against the dark
+    pixel 01 of its column: figures and failures."""
+    short_signal = held[(0, 1, 1)] - held[(1, 1, 1)]
+    short_charge = (given["iph11"] + dark) * given["tint1"] / bench.Q
+    long_signal = held[(0, 1, 2)] - held[(1, 1, 2)]
+    figures = {
+        "cg11_short_uv_per_e": short_signal / short_charge * 1e6,
+        "bright11_short_v": short_signal,
+        "bright11_long_v": long_signal,
+    }
+    failures = int(not CG_RANGE[0] <= figures["cg11_short_uv_per_e"] <= CG_RANGE[1]) + int(long_signal < FULL_SCALE)
+    return figures, failures
 
 
 def sense_step(data, start):
@@ -98,15 +125,10 @@ def main():
     figures["dark01_move_mv"] = move * 1e3
     failures += abs(move) > DARK_MOVE
 
-    # bright pixel: full scale in the shortest integration, against the dark pixel of its column
-    short_signal = held[(0, 1, 1)] - held[(1, 1, 1)]
-    short_charge = (given["iph11"] + dark) * given["tint1"] / bench.Q
-    figures["cg11_short_uv_per_e"] = short_signal / short_charge * 1e6
-    figures["bright11_short_v"] = short_signal
-    failures += not CG_RANGE[0] <= figures["cg11_short_uv_per_e"] <= CG_RANGE[1]
-    long_signal = held[(0, 1, 2)] - held[(1, 1, 2)]
-    figures["bright11_long_v"] = long_signal
-    failures += long_signal < FULL_SCALE
+    # bright pixel
+    bright, missed = bright_pixel(held, given, dark)
+    figures.update(bright)
+    failures += missed
 
     # every pixel dark: absolute levels, which a row line coupling onto SN would split
     for frame in (1, 2):

@@ -212,6 +212,21 @@ def generators(path):
 # extracted tile
 # ---------------------------------------------------------------------------
 
+def logical_lines(text):
+    """Lines of a SPICE netlist in lower case, with continuations joined and
+    comments dropped."""
+    lines = []
+    for line in text.lower().splitlines():
+        line = line.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
 def subcircuit(path, name=TILE):
     """Devices {instance: (model, nets)} and every net of one subcircuit of a
     SPICE netlist, in lower case. Wiring capacitors count for the nets
@@ -220,16 +235,7 @@ def subcircuit(path, name=TILE):
     if not path.is_file():
         raise wrdata.WaveformError(f"{path}: no such netlist")
 
-    # join continuation lines
-    lines = []
-    for line in path.read_text(errors="replace").lower().splitlines():
-        line = line.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = logical_lines(path.read_text(errors="replace"))
 
     devices, nets, inside, found = {}, set(), False, False
     for line in lines:

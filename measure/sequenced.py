@@ -11,21 +11,13 @@ own, so their absolute levels must agree."""
 
 import sys
 
-import numpy as np
+from measure import bench, wrdata
+from measure import column as column_bench
+from measure.column import (CANCEL_RESIDUAL, CG_RANGE, DARK_MOVE, DARK_SPREAD, READS,
+                            SAMPLE_TIME, C1_MAX, sense_step)
 
-from measure import bench, waveform, wrdata
-
-CG_RANGE = (12.0, 18.0)        # uV/e-
-CANCEL_RESIDUAL = 2e-3         # V left of the injected charge, against about 7 mV uncancelled
-DARK_MOVE = 5e-3               # V beyond the photodiode's dark signal, the dark-drift limit
-DARK_SPREAD = 2e-3             # V between the two dark pixels in one frame
-FULL_SCALE = 0.8               # V
-HOLD_DELAY = 1e-6
-SAMPLE_TIME = 2e-6
 SETTLE_ROWS = 5
 READ_TOLERANCE = 0.2e-6        # s, two clocks
-C1_MAX = 10e-15                # F, well above C1, to check that the charge went in
-READS = [(0, 1), (1, 1), (0, 2), (1, 2)]   # (row, frame) in order of time
 
 
 def read_times(given):
@@ -42,25 +34,9 @@ def read_times(given):
     return times
 
 
-def held_values(data, falls):
-    """{(row, column, frame): output HOLD_DELAY after that row's sample}"""
-    held = {}
-    for edge, (row, frame) in zip(falls, READS):
-        for column in (0, 1):
-            held[(row, column, frame)] = waveform.value_at(data["time"], data[f"v(out{column})"], edge + HOLD_DELAY)
-    return held
-
-
-def sense_step(data, start):
-    """Change of SN01 over the 1.5 us injection, with 1.5 us to spare."""
-    return waveform.value_at(data["time"], data["v(sn01)"], start + 3e-6) - waveform.value_at(data["time"], data["v(sn01)"], start - 0.1e-6)
-
-
 def judge(given, data, supply, temperature):
     """Figures of the run and the number of failures among them."""
-    falls = bench.sample_falls(data["time"], data["v(sh)"], supply)
-    if len(falls) != len(READS):
-        raise wrdata.WaveformError(f"expected {len(READS)} samples on the sample line, found {len(falls)}")
+    falls = column_bench.sample_ends(data, supply, "column.dat")
     figures, failures = {}, 0
 
     # reads where the phase table puts them
@@ -74,7 +50,7 @@ def judge(given, data, supply, temperature):
         raise wrdata.WaveformError(f"SN01 fell {injected * 1e3:.2f} mV over the injection: the charge did not go in")
     figures["injected_sn_mv"] = injected * 1e3
 
-    held = held_values(data, falls)
+    held = column_bench.held_at(data, falls)
     extra = given["tint2"] - given["tint1"]
     dark = bench.dark_current(temperature)
 
@@ -99,15 +75,10 @@ def judge(given, data, supply, temperature):
     figures["dark10_move_mv"] = move * 1e3
     failures += abs(move) > DARK_MOVE
 
-    # bright pixel: full scale in the shortest integration, against the dark pixel of its column
-    short_signal = held[(0, 1, 1)] - held[(1, 1, 1)]
-    short_charge = (given["iph11"] + dark) * given["tint1"] / bench.Q
-    figures["cg11_short_uv_per_e"] = short_signal / short_charge * 1e6
-    figures["bright11_short_v"] = short_signal
-    failures += not CG_RANGE[0] <= figures["cg11_short_uv_per_e"] <= CG_RANGE[1]
-    long_signal = held[(0, 1, 2)] - held[(1, 1, 2)]
-    figures["bright11_long_v"] = long_signal
-    failures += long_signal < FULL_SCALE
+    # bright pixel
+    bright, missed = column_bench.bright_pixel(held, given, dark)
+    figures.update(bright)
+    failures += missed
 
     # two dark pixels in different rows and columns, which a row line
     # coupling onto SN would split

@@ -72,15 +72,7 @@ def read(path):
     if not path.is_file():
         raise SimulationError(f"{path}: no such netlist")
 
-    lines = []
-    for line in path.read_text(errors="replace").lower().splitlines():
-        line = line.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = noisebench.logical_lines(path.read_text(errors="replace"))
 
     found, current = {}, None
     for line in lines:

@@ -66,9 +66,9 @@ module reset_tb;
             $display("%0.1f ns  %s  %s is %b, %s", $realtime, where, line_name(b), seen, what);
     endfunction
 
-    // An unknown bit counts as unknown only, and a known bit away from its
-    // safe level counts as a failure.
-    task automatic check_safe(string where);
+    // An unknown bit counts as unknown only. In reset, a known bit away from
+    // its safe level counts as a failure.
+    task automatic check_lines(string where, bit in_reset);
         logic [LINES-1:0] seen;
 
         seen = {row_reset_n, row_clamp_n, row_select, sample};
@@ -77,24 +77,19 @@ module reset_tb;
             if (seen[b] !== 1'b0 && seen[b] !== 1'b1) begin
                 unknowns++;
                 report(where, b, seen[b], "unknown");
-            end else if (seen[b] !== SAFE[b]) begin
+            end else if (in_reset && seen[b] !== SAFE[b]) begin
                 failures++;
                 report(where, b, seen[b], $sformatf("safe level %b", SAFE[b]));
             end
         end
     endtask
 
-    task automatic check_known(string where);
-        logic [LINES-1:0] seen;
+    task automatic check_safe(string where);
+        check_lines(where, 1'b1);
+    endtask
 
-        seen = {row_reset_n, row_clamp_n, row_select, sample};
-        checks++;
-        for (int b = 0; b < LINES; b++) begin
-            if (seen[b] !== 1'b0 && seen[b] !== 1'b1) begin
-                unknowns++;
-                report(where, b, seen[b], "unknown");
-            end
-        end
+    task automatic check_known(string where);
+        check_lines(where, 1'b0);
     endtask
 
     // ---- stimulus ---------------------------------------------------------
