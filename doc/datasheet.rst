@@ -54,8 +54,9 @@ a gate-source voltage, and the follower XMFOLLOW (0.5 uA from XMFSINK)
 brings it back down onto VGTOP, which holds 0.6 pF (XCTOP). VBP is the diode
 of eight copies of the pixel load (XMPREP1 to XMPREP8), fed 12 nA by eight
 sinks XMPSINK1 to XMPSINK8, with 0.6 pF from VBP to VGTOP. The amplifiers of
-a 1,024-row column draw 1.5 uA from the rail and lower it by 47 to 56 mV
-(bench blk_colbias).
+a 1,024-row column would draw 1.5 uA from the rail and lower it by 47 to
+56 mV (bench blk_colbias). That figure gives the rail's drop only: the
+column is characterised with the two rows of one tile (section 2.3).
 
 The block is made of the cells below, one SPICE file each in cells/.
 
@@ -126,7 +127,6 @@ sequencer clock        10 MHz      10 MHz      10 MHz
 
 VGTOP and VBP are the levels of the column bench's operating point, and PD
 in the dark is the model's hold level (``make signoff`` at commit d19ea87).
-A column of 1,024 rows lowers VGTOP by a further 47 to 56 mV (section 1).
 The PD set point comes from the block bench blk_front.
 
 2.2 Tile pins
@@ -172,6 +172,11 @@ VBP       output       load bias of the barrier amplifiers of the column
 SH        input        sample line, high to track, 0 to VDD
 OUT       output       held column output on 2 pF (10 fF probe load in the benches)
 ========  ===========  ==================================================================
+
+The column is characterised with the two rows of one tile and 0.5 pF of
+wire on COL. With the drain junctions of the unselected row selects of a
+1,024-row column on COL, the steps miss the settling row of 0.1 % at 2 us,
+so a longer column is not supported.
 
 2.4 Sequencer ports
 -------------------
@@ -239,20 +244,24 @@ first row time ends. From then on SH is high only for the first 2 us of
 each read.
 
 At power-up PDSET is held high (VDD) with the rows in reset, so XMSET ties
-PD to G and each loop starts at its set point. PDSET must
-then fall over about 20 us, as in the benches, where it falls from 1 us to
-21 us. Released in 10 ns, XMSET's channel charge kicked PD 30 to 47 mV
-down, and a lit pixel then had to remove about 400 e- that the barrier put
-back on PD (design notes, section 33). The rows must stay in reset for 1 ms
-after PDSET falls, so that each pixel's loop settles in its light before
-the first frame. PDSET stays low from then on. The sequencer has no PDSET
-output, so PDSET and the release of rst_n are ordered outside the IP.
+PD to G and each loop starts at its set point. PDSET must stay high until
+the column biases VBN, VBP and VGTOP have settled after the supply and IREF
+are up, and only then fall, over about 20 us, as in the benches, where it
+falls from 1 us to 21 us. Released in 10 ns, XMSET's channel charge kicked
+PD 30 to 47 mV down, and a lit pixel then had to remove about 400 e- that
+the barrier put back on PD (design notes, section 33). The rows must stay
+in reset for 1 ms after that fall, so that each pixel's loop settles in
+its light before the first frame. PDSET stays low from then on. The
+sequencer has no PDSET output, so the supply, IREF, PDSET and the release
+of rst_n are ordered outside the IP.
 
 The benches start from PDSET high at the operating point, because with PD
-floating at femtoamps the loop has no DC solution that ngspice finds. They
-hold the rows in reset after power-up for the times below. The longer holds
-let the faintest lights and the dark pixels settle, because the loop's time
-constant grows as the light falls.
+floating at femtoamps the loop has no DC solution that ngspice finds. At
+that operating point the column biases are already up, so the benches'
+PDSET times and the reset holds below count from settled biases, not from a
+supply ramp. The benches hold the rows in reset for the times below. The
+longer holds let the faintest lights and the dark pixels settle, because
+the loop's time constant grows as the light falls.
 
 ============  ==========  ===================================================
 bench         reset hold  reason
@@ -290,22 +299,22 @@ distance from the worst corner to the limit, as a share of the limit.
 The rows of the specification are given below with their limits, the worst
 corner and the spread over the three corners.
 
-======================================  ================  =======  ==========  ================  =======  ================================  ======
-figure                                  limit             worst    at          over the corners  margin   netlist                           bench
-======================================  ================  =======  ==========  ================  =======  ================================  ======
-reset noise, .noise estimate (e- rms)   at most 15        12.93    ff_3v6_70c  9.90 to 12.93     13.8 %   extracted tile, schematic column  noise
-reset noise, stretch (e- rms)           at most 12        12.93    ff_3v6_70c  9.90 to 12.93     not met  extracted tile, schematic column  noise
-conversion gain (uV/e-)                 12 to 18          14.93    ff_3v6_70c  14.93 to 14.98    16.8 %   extracted tile, schematic column  gain
-linear swing (V)                        at least 0.8      1.290    ss_3v0_0c   1.290 to 1.420    61.2 %   extracted tile, schematic column  swing
-INL (% of swing)                        at most 1         0.50     ss_3v0_0c   0.27 to 0.50      50.0 %   extracted tile, schematic column  swing
-settling at 2 us (% of step)            at most 0.1       0.0642   ff_3v6_70c  0.0482 to 0.0642  35.8 %   extracted tile, schematic column  settle
-dark offset sigma, 30 samples (mV)      at most 10        5.26     ff_3v6_70c  4.67 to 5.26      47.4 %   extracted tile, schematic column  dark
-dark drift over 10 ms (mV)              at most 5 at ff   1.79     ff_3v6_70c                    64.1 %   extracted tile, schematic column  drift
-pixel static power (nW)                 at most 40 at tt  35.6     tt                            10.9 %   extracted tile, schematic column  power
-dynamic range (dB)                      at least 69       69.10    ss_3v0_0c   69.10 to 69.79    0.10 dB  model                             model
-dynamic range, stretch (dB)             at least 72       69.10    ss_3v0_0c   69.10 to 69.79    not met  model                             model
-model agreement (% of linear swing)     at most 0.5       0.230    ss_3v0_0c   0.203 to 0.230    53.9 %   model                             model
-======================================  ================  =======  ==========  ================  =======  ================================  ======
+========================================  ================  =======  ==========  ================  =======  ================================  ======
+figure                                    limit             worst    at          over the corners  margin   netlist                           bench
+========================================  ================  =======  ==========  ================  =======  ================================  ======
+reset noise, .noise estimate (e- rms)     at most 15        12.93    ff_3v6_70c  9.90 to 12.93     13.8 %   extracted tile, schematic column  noise
+reset noise, stretch (e- rms)             at most 12        12.93    ff_3v6_70c  9.90 to 12.93     not met  extracted tile, schematic column  noise
+conversion gain (uV/e-)                   12 to 18          14.93    ff_3v6_70c  14.93 to 14.98    16.8 %   extracted tile, schematic column  gain
+linear swing (V)                          at least 0.8      1.290    ss_3v0_0c   1.290 to 1.420    61.2 %   extracted tile, schematic column  swing
+INL over 0.8 V from the dark level (%)    at most 1         0.50     ss_3v0_0c   0.27 to 0.50      50.0 %   extracted tile, schematic column  swing
+settling at 2 us, cases of section 9 (%)  at most 0.1       0.0642   ff_3v6_70c  0.0482 to 0.0642  35.8 %   extracted tile, schematic column  settle
+dark offset sigma, 30 samples (mV)        at most 10        5.26     ff_3v6_70c  4.67 to 5.26      47.4 %   extracted tile, schematic column  dark
+dark drift over 10 ms (mV)                at most 5 at ff   1.79     ff_3v6_70c                    64.1 %   extracted tile, schematic column  drift
+pixel static power (nW)                   at most 40 at tt  35.6     tt                            10.9 %   extracted tile, schematic column  power
+dynamic range (dB)                        at least 69       69.10    ss_3v0_0c   69.10 to 69.79    0.10 dB  model                             model
+dynamic range, stretch (dB)               at least 72       69.10    ss_3v0_0c   69.10 to 69.79    not met  model                             model
+model agreement (% of linear swing)       at most 0.5       0.230    ss_3v0_0c   0.203 to 0.230    53.9 %   model                             model
+========================================  ================  =======  ==========  ================  =======  ================================  ======
 
 The conversion gain's worst corner in signoff is ff_3v6_70c, 24.4 % above
 12 uV/e-, and its least margin lies at tt, where 14.98 uV/e- is 16.8 %
@@ -573,14 +582,17 @@ a steady photocurrent, about 10,000 e- apart. The swing bench ramps the
 photocurrent past the end of the linear range and fits a line of column
 output against SN. Their figures are given below (extracted tile, schematic
 column). The first three give the conversion gain, linear swing and INL
-rows of section 4.1.
+rows of section 4.1. The linear swing is the largest output range from the
+dark level whose INL stays within 1 % of that range, so over the whole
+linear swing the INL reaches 1 %. The INL row is taken over the first
+0.8 V of output from the dark level, in % of 0.8 V.
 
 ======================================  ======  =========  ==========  =====
 figure                                  tt      ss_3v0_0c  ff_3v6_70c  bench
 ======================================  ======  =========  ==========  =====
 conversion gain (uV/e-)                 14.98   14.95      14.93       gain
 linear swing (V)                        1.365   1.290      1.420       swing
-INL (% of swing)                        0.39    0.50       0.27        swing
+INL over 0.8 V from the dark level (%)  0.39    0.50       0.27        swing
 C1 from the gain and chain (fF)         7.30    7.24       7.39        gain
 chain gain, SN to OUT                   0.683   0.676      0.688       gain
 dark level at OUT (V)                   2.104   1.766      2.450       swing
@@ -607,7 +619,7 @@ coupling gain, N3 over N2                      0.980   0.982      0.978
 output follower gain, OUT over N3              0.842   0.837      0.845
 chain gain, SN to OUT                          0.692   0.685      0.696
 linear swing (V)                               1.360   1.285      1.415
-ramp INL (% of swing)                          0.32    0.37       0.28
+ramp INL over 0.8 V from the dark level (%)    0.32    0.37       0.28
 C2 (fF)                                        498     546        449
 N2 to ground without C2 (fF)                   515     564        467
 column line (fF)                               550     550        550
@@ -624,8 +636,10 @@ sample pedestal at the dark level (mV)         1.31    0.43       2.58
 .. image:: transfer.png
 
 Column transfer and ramp INL of the model at tt and ff_3v6_70c, for an
-integration of 602 us. Drawn by model/plots.py (``python3 -m model.plots``)
-from the model records of ``make signoff`` at commit d19ea87
+integration of 602 us. The INL curve runs over the whole linear swing, in %
+of that swing, and its legend gives the INL over 0.8 V. Drawn by
+model/plots.py (``python3 -m model.plots``) from the model records of
+``make signoff`` at commit d19ea87
 (build/signoff/rotpix/spec/model/ff_3v6_70c and tt).
 
 7. Photon transfer and dynamic range
@@ -818,8 +832,11 @@ N3 step on select at 2 us (mV)      1.69    1.42       2.04
 N3 step on select at 20 us (mV)     1.96    1.17       2.35
 ==================================  ======  =========  ==========
 
-Equal levels on both rows are the worst case at every corner, and the
-rising step settles worse than the falling one. With the DC barrier and
+The table's falling step reads pixel 10 a second time, 8 us after its first
+read, so its output follower's source already stands at the bright level. A
+bright pixel read once after its integration, as the sequencer reads it,
+settles more slowly than every case of the table; the settle bench does not
+measure that case, and its figure is not recorded here. With the DC barrier and
 the 4 um row select the falling step was the worst case, at 0.0693 % at
 ff_3v6_70c (``make signoff`` at commit 8cb7c40).
 
@@ -828,11 +845,12 @@ ff_3v6_70c (``make signoff`` at commit 8cb7c40).
 
 The dark bench reads the dark level of one pixel at its column output after
 an integration of 75 row times, over 30 fixed-seed mismatch samples. The
-drift bench holds pixel 00 in reset for 5 ms after power-up, then reads its
-column dark level 10 us and 10 ms after release with the photodiode's dark
-current off. Its figures are the drift rows of sections 4.1 and 4.2,
-1.79 mV at ff_3v6_70c and 4.55 mV at ff, 3.0 V, 70 C. The dark offset is
-given below (extracted tile, schematic column, unless the model is named).
+drift bench holds pixel 00 in reset for 5 ms from its operating point
+(section 3), then reads its column dark level 10 us and 10 ms after release
+with the photodiode's dark current off. Its figures are the drift rows of
+sections 4.1 and 4.2, 1.79 mV at ff_3v6_70c and 4.55 mV at ff, 3.0 V, 70 C.
+The dark offset is given below (extracted tile, schematic column, unless
+the model is named).
 
 =====================================  ======  =========  ==========  =====
 figure                                 tt      ss_3v0_0c  ff_3v6_70c  bench
@@ -855,8 +873,10 @@ state lies close to the set state. The drift bench therefore reads a pixel
 that has run in the dark for 5 ms. Released 24 us after start, with no
 hold, the pixel drifted 4.44 mV at ff_3v6_70c and 6.89 mV at ff, 3.0 V,
 70 C in an earlier run with the active barrier (design notes, section 35),
-above the limit at 3.0 V. The drift after the 1 ms hold of the power-up
-sequence (section 3) is not recorded.
+above the limit at 3.0 V. With PDSET falling before the column biases are
+up (section 3), the first frame after the 1 ms hold fails the drift row at
+ff, 3.0 V, 70 C. No bench of the project starts from a supply ramp, so
+that case has no figure here.
 
 The drift row is judged at ff only. The dark pixel 01 of the column_long
 bench, with the photodiode's dark current on, moves 3.95 mV (tt),

@@ -392,6 +392,12 @@ stay open here.
        diode made of eight copies against 1/f noise (section 36)
      - run: noise bench, amplifier part 5.50 e-, reset_noise 12.93 e- and
        reset_noise_3v0 14.03 e- at ff_3v6_70c
+   * - D1
+     - documents let PDSET fall before the column biases, offered a long
+       column, and gave settling and INL without their cases and range
+     - moderate
+     - datasheet and README corrected
+     - read: datasheet and README; not run
    * - B5 to B8
      - pitch, light opening, abutment, COL beside VCLAMP, matching
      - serious

@@ -43,9 +43,11 @@ RST_N-[XMRST]        VBP-[XMGLOAD]                 |                  CLAMP_N-[X
 | rotpix_tile | per row RST_N CLAMP_N SEL, per column VBN VGTOP VBP COL, per pixel PD SN, shared VDD VSS VRST VCLAMP PDSET | the four pixels, drawn by layout/rotpix_tile.tcl |
 
 VRST is a pin at 2.7 V at every corner and VCLAMP a pin 200 mV below VDD, so
-both off PMOS switches keep a gate margin. PDSET ties PD to G at power-up;
-after it falls the rows must stay in reset for 1 ms, so that each
-pixel's barrier loop settles in its light before the first frame. Every row and column line swings
+both off PMOS switches keep a gate margin. PDSET ties PD to G at power-up
+and must stay high until the column biases VBN, VBP and VGTOP have settled
+after the supply and IREF are up. After it falls the rows must stay in
+reset for 1 ms, so that each pixel's barrier loop settles in its light
+before the first frame. Every row and column line swings
 from VSS to VDD. A row is reset for one row time (4 us),
 settles for five, integrates from clamp release for 75 to 4,095 row times and
 is read in one row time, with the sample line high for its first 2 us.
@@ -81,8 +83,8 @@ estimate.
 | reset noise at ff, 3.0 V, 70 C (reset_noise_3v0) | at most 15 e- rms | 14.03 e- rms | ff_3v6_70c at 3.0 V | extracted tile, schematic column | noise |
 | conversion gain | 12 to 18 uV/e- | 14.93 uV/e- (14.93 to 14.98) | ff_3v6_70c | extracted tile, schematic column | gain |
 | linear swing | at least 0.8 V | 1.290 V | ss_3v0_0c | extracted tile, schematic column | swing |
-| INL | at most 1 % | 0.500 % | ss_3v0_0c | extracted tile, schematic column | swing |
-| settling at 2 us | at most 0.1 % | 0.0642 % | ff_3v6_70c | extracted tile, schematic column | settle |
+| INL over 0.8 V from the dark level | at most 1 % | 0.500 % | ss_3v0_0c | extracted tile, schematic column | swing |
+| settling at 2 us, the settle bench's cases (datasheet, section 9) | at most 0.1 % | 0.0642 % | ff_3v6_70c | extracted tile, schematic column | settle |
 | dark offset sigma, 30 samples | at most 10 mV | 5.26 mV | ff_3v6_70c | extracted tile, schematic column | dark |
 | dark drift over 10 ms | at most 5 mV | 1.79 mV | ff_3v6_70c | extracted tile, schematic column | drift |
 | dark drift at ff, 3.0 V, 70 C (dark_drift_3v0) | at most 5 mV | 4.55 mV | ff_3v6_70c at 3.0 V | extracted tile, schematic column | drift |
