@@ -28,9 +28,9 @@ VRST  vrst   0 {vrst}
 VCLAMP vclamp 0 {vclamp}
 * The PD set line is high at the operating point and falls over 20 us
 * from 1 us on, as after power-up once the column biases have settled,
-* which they have at the operating point. An operating point of the loop with PD
-* floating at femtoamps does not converge, while PD tied to G has a
-* diode's. The slow fall keeps XMSET's channel charge off PD, which would
+* which they have at the operating point. An operating point of the loop
+* with PD floating at femtoamps does not converge, while PD tied to G has
+* a diode's. The slow fall keeps XMSET's channel charge off PD, which would
 * kick PD 30 to 50 mV down and leave G to relax from above for
 * milliseconds.
 .param pdset_end = 1u

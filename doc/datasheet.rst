@@ -176,7 +176,8 @@ OUT       output       held column output on 2 pF (10 fF probe load in the bench
 The column is characterised with the two rows of one tile and 0.5 pF of
 wire on COL. With the drain junctions of the unselected row selects of a
 1,024-row column on COL, the steps miss the settling row of 0.1 % at 2 us,
-so a longer column is not supported.
+so a longer column is not supported. No bench of the project runs a longer
+column, so that case has no figure here.
 
 2.4 Sequencer ports
 -------------------
@@ -584,7 +585,7 @@ output against SN. Their figures are given below (extracted tile, schematic
 column). The first three give the conversion gain, linear swing and INL
 rows of section 4.1. The linear swing is the largest output range from the
 dark level whose INL stays within 1 % of that range, so over the whole
-linear swing the INL reaches 1 %. The INL row is taken over the first
+linear swing the INL stands just within 1 %. The INL row is taken over the first
 0.8 V of output from the dark level, in % of 0.8 V.
 
 ======================================  ======  =========  ==========  =====
